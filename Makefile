@@ -1,0 +1,47 @@
+# denbtl build, benches and recorded runs
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+BENCH    ?= power
+CORNER   ?= tt
+
+.PHONY: all netlists
+all: netlists
+
+# XSCHEM NETLISTS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch | build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
+
+build/xschem $(HOME)/.xschem:
+	mkdir -p $@
+
+# CO-SIMULATION IMAGE
+RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
+build/cosim/cal_ctrl.vvp: $(RTL) | build/cosim
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+build/cosim:
+	mkdir -p $@
+
+all: build/cosim/cal_ctrl.vvp
+
+# BENCHES
+.PHONY: sim test clean
+sim: all
+	signoff sim signoff/denbtl.toml $(BENCH) --corner $(CORNER)
+
+test:
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build/xschem build/cosim build/tests
+
+# RECORDED RUNS OUTSIDE CI
+.PHONY: inrush vdd18-late
+inrush vdd18-late: all
+	signoff sim runs/recorded.toml $(subst -,_,$@) --corner $(CORNER) --out build/runs/$@

@@ -1,0 +1,105 @@
+preamp loop stability, bandwidth and input short
+* The loops are opened at the op-amp's own test points, gate resistors that
+* carry no DC current. Each one (R5 and R6 for the differential loop, R11 for
+* the CMFB loop) is altered to 1e15 ohm for its ac run. A 1e12 H
+* inductor across it keeps the DC operating point, and a 1 F capacitor from
+* an ac source drives the gate side. The loop gain is minus the returned
+* voltage over the driven one.
+
+.param in_cm = {vdd/2}
+
+* SUPPLIES AND BIAS
+vdd5 vdd5 0 {vdd}
+vdd18 vdd18 0 {vdd_logic}
+iibias vdd5 ibias 10u
+iiocp vdd5 iocp 10u
+xbias vdd5 0 ibias iocp vcm ib_pre ib_tri ib_cmpa ib_cmpb iref_a iref_b bias_gen
+
+* SOURCES, 100 OHM A SIDE
+vin_p src_p 0 dc {in_cm+0.15}
+vin_n src_n 0 dc {in_cm-0.15}
+rsrc_p src_p inp 100
+rsrc_n src_n inn 100
+vshort short_src 0 dc {vdd}
+rshort short_src in_short_hv 1k
+
+vsupply_pre vdd5 vdd5_pre dc 0
+xpre vdd5_pre 0 inp inn outp outn vcm ib_pre in_short_hv preamp
+
+* COMPARATOR LOAD, TRIM CODE 64, TRIANGLE HELD AT MID LEVEL
+vtri tri_src 0 dc {vdd/2}
+rtri tri_src tri 1k
+vtrim_high trim_high 0 dc {vdd_logic}
+xcmp_a vdd5 vdd18 0 outp tri out_a ib_cmpa 0 trim_high 0 0 0 0 0 0 pwm_comparator
+xcmp_b vdd5 vdd18 0 outn tri out_b ib_cmpb 0 trim_high 0 0 0 0 0 0 pwm_comparator
+
+* LOOP BREAKS, INACTIVE UNTIL ALTERED
+lbreak_p xpre.sum_p xpre.gate_p 1e12
+lbreak_n xpre.sum_n xpre.gate_n 1e12
+lbreak_cm xpre.cm_diode xpre.cm_gate 1e12
+vinj_p inj_p 0 dc 0 ac 0.5
+vinj_n inj_n 0 dc 0 ac 0.5 180
+vinj_cm inj_cm 0 dc 0 ac 1
+cinj_p inj_p xpre.gate_p 1e-18
+cinj_n inj_n xpre.gate_n 1e-18
+cinj_cm inj_cm xpre.cm_gate 1e-18
+
+.save vdd5 vcm inp inn i(vsupply_pre) outp outn xpre.sum_p xpre.sum_n xpre.gate_p xpre.gate_n xpre.cm_diode xpre.cm_gate
+
+.control
+set num_threads=1
+
+* INPUT SHORT WITH 0.3 V AT THE PINS
+op
+let short_residual_mv = 1000 * abs(v(outp) - v(outn))
+echo "short_residual_mv = $&short_residual_mv"
+
+* DC GAIN, OUTPUT COMMON MODE AND SUPPLY CURRENT, SHORT RELEASED
+alter vshort dc = 0
+tran 10n 20u
+let out_wave = v(outp) - v(outn)
+let in_wave = v(inp) - v(inn)
+let cm_wave = (v(outp) + v(outn)) / 2 - v(vcm)
+meas tran out_diff avg out_wave from=10u to=20u
+meas tran in_diff avg in_wave from=10u to=20u
+let gain_vv = out_diff / in_diff
+echo "gain_vv = $&gain_vv"
+meas tran out_cm avg cm_wave from=10u to=20u
+let out_cm_error_mv = 1000 * out_cm
+echo "out_cm_error_mv = $&out_cm_error_mv"
+meas tran supply_average avg i(vsupply_pre) from=10u to=20u
+let supply_ua = 1e6 * supply_average
+echo "supply_ua = $&supply_ua"
+let input_cm = (v(inp)[0] + v(inn)[0]) / 2
+
+* DIFFERENTIAL LOOP
+alter vin_p dc = $&input_cm
+alter vin_n dc = $&input_cm
+alter @r.xpre.xr5.x0.rbody[r] = 1e15
+alter @r.xpre.xr6.x0.rbody[r] = 1e15
+alter cinj_p = 1
+alter cinj_n = 1
+ac dec 50 10 1e9
+let loop_gain = -(v(xpre.sum_p) - v(xpre.sum_n)) / (v(xpre.gate_p) - v(xpre.gate_n))
+set pm_figure = phase_margin_deg
+.include $ROOT/benches/measure/phase_margin.inc
+let open_loop_db = db((v(outp) - v(outn)) / (v(xpre.gate_p) - v(xpre.gate_n)))
+meas ac gbw_hz when open_loop_db = 0 fall = 1
+let gbw_mhz = gbw_hz / 1e6
+echo "gbw_mhz = $&gbw_mhz"
+
+* COMMON-MODE LOOP
+* R5 and R6 stay open, so the main amplifier's own common-mode path through
+* the tail's output resistance, which is positive, is left out of this loop.
+alter cinj_p = 1e-18
+alter cinj_n = 1e-18
+alter vinj_p acmag = 0
+alter vinj_n acmag = 0
+alter @r.xpre.xr11.x0.rbody[r] = 1e15
+alter cinj_cm = 1
+ac dec 50 10 1e9
+let loop_gain = -v(xpre.cm_diode) / v(xpre.cm_gate)
+set pm_figure = cm_phase_margin_deg
+.include $ROOT/benches/measure/phase_margin.inc
+.endc
+.end

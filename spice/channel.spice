@@ -1,0 +1,117 @@
+* denbtl channel
+
+* CAL_CTRL CO-SIMULATION
+* The controller runs in Icarus through d_cosim. Kit buffers at VDD18 sit on
+* both sides of the bridges, so every analog net sees a real gate and real edges.
+.model cal_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cal_ctrl.vvp"]
+.model cal_ctrl_in adc_bridge in_low={0.5*vdd_logic} in_high={0.5*vdd_logic}
+.model cal_ctrl_out dac_bridge out_low=0 out_high={vdd_logic} t_rise=2n t_fall=2n
+
+.subckt cal_ctrl_cosim vdd18 vss clk rst_n cal_en cmp_a cmp_b ocp_a ocp_b
++ ta6 ta5 ta4 ta3 ta2 ta1 ta0 tb6 tb5 tb4 tb3 tb2 tb1 tb0
++ hyst_en tri_hold in_short bridge_en cal_done fault
+
+* inputs
+xbi_clk clk vss vss vdd18 vdd18 b_clk sky130_fd_sc_hd__buf_2
+xbi_rst rst_n vss vss vdd18 vdd18 b_rst_n sky130_fd_sc_hd__buf_2
+xbi_cal cal_en vss vss vdd18 vdd18 b_cal_en sky130_fd_sc_hd__buf_2
+xbi_cmpa cmp_a vss vss vdd18 vdd18 b_cmp_a sky130_fd_sc_hd__buf_2
+xbi_cmpb cmp_b vss vss vdd18 vdd18 b_cmp_b sky130_fd_sc_hd__buf_2
+xbi_ocpa ocp_a vss vss vdd18 vdd18 b_ocp_a sky130_fd_sc_hd__buf_2
+xbi_ocpb ocp_b vss vss vdd18 vdd18 b_ocp_b sky130_fd_sc_hd__buf_2
+ain [b_clk b_rst_n b_cal_en b_cmp_a b_cmp_b b_ocp_a b_ocp_b] [d_clk d_rst_n d_cal_en d_cmp_a d_cmp_b d_ocp_a d_ocp_b] cal_ctrl_in
+
+* controller
+acal [d_clk d_rst_n d_cal_en d_cmp_a d_cmp_b d_ocp_a d_ocp_b]
++ [d_ta6 d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0 d_tb6 d_tb5 d_tb4 d_tb3 d_tb2 d_tb1 d_tb0
++ d_hyst_en d_tri_hold d_in_short d_bridge_en d_cal_done d_fault] cal_ctrl_model
+
+* outputs
+aout [d_ta6 d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0 d_tb6 d_tb5 d_tb4 d_tb3 d_tb2 d_tb1 d_tb0
++ d_hyst_en d_tri_hold d_in_short d_bridge_en d_cal_done d_fault]
++ [o_ta6 o_ta5 o_ta4 o_ta3 o_ta2 o_ta1 o_ta0 o_tb6 o_tb5 o_tb4 o_tb3 o_tb2 o_tb1 o_tb0
++ o_hyst_en o_tri_hold o_in_short o_bridge_en o_cal_done o_fault] cal_ctrl_out
+xbo_ta6 o_ta6 vss vss vdd18 vdd18 ta6 sky130_fd_sc_hd__buf_2
+xbo_ta5 o_ta5 vss vss vdd18 vdd18 ta5 sky130_fd_sc_hd__buf_2
+xbo_ta4 o_ta4 vss vss vdd18 vdd18 ta4 sky130_fd_sc_hd__buf_2
+xbo_ta3 o_ta3 vss vss vdd18 vdd18 ta3 sky130_fd_sc_hd__buf_2
+xbo_ta2 o_ta2 vss vss vdd18 vdd18 ta2 sky130_fd_sc_hd__buf_2
+xbo_ta1 o_ta1 vss vss vdd18 vdd18 ta1 sky130_fd_sc_hd__buf_2
+xbo_ta0 o_ta0 vss vss vdd18 vdd18 ta0 sky130_fd_sc_hd__buf_2
+xbo_tb6 o_tb6 vss vss vdd18 vdd18 tb6 sky130_fd_sc_hd__buf_2
+xbo_tb5 o_tb5 vss vss vdd18 vdd18 tb5 sky130_fd_sc_hd__buf_2
+xbo_tb4 o_tb4 vss vss vdd18 vdd18 tb4 sky130_fd_sc_hd__buf_2
+xbo_tb3 o_tb3 vss vss vdd18 vdd18 tb3 sky130_fd_sc_hd__buf_2
+xbo_tb2 o_tb2 vss vss vdd18 vdd18 tb2 sky130_fd_sc_hd__buf_2
+xbo_tb1 o_tb1 vss vss vdd18 vdd18 tb1 sky130_fd_sc_hd__buf_2
+xbo_tb0 o_tb0 vss vss vdd18 vdd18 tb0 sky130_fd_sc_hd__buf_2
+xbo_hyst o_hyst_en vss vss vdd18 vdd18 hyst_en sky130_fd_sc_hd__buf_2
+xbo_hold o_tri_hold vss vss vdd18 vdd18 tri_hold sky130_fd_sc_hd__buf_2
+xbo_short o_in_short vss vss vdd18 vdd18 in_short sky130_fd_sc_hd__buf_2
+xbo_bridge o_bridge_en vss vss vdd18 vdd18 bridge_en sky130_fd_sc_hd__buf_2
+xbo_done o_cal_done vss vss vdd18 vdd18 cal_done sky130_fd_sc_hd__buf_2
+xbo_fault o_fault vss vss vdd18 vdd18 fault sky130_fd_sc_hd__buf_2
+.ends cal_ctrl_cosim
+
+* ONE HALF-BRIDGE WITH ITS GATE PATH AND OVERCURRENT SENSE
+.subckt bridge_side vdd5 vdd18 vss pwm en iref out trip
+xdead vdd18 vss pwm en hs_on ls_on deadtime_gen
+xshift_hs vdd5 vdd18 vss hs_on hs_hv hs_hvb level_shifter
+xshift_ls vdd5 vdd18 vss ls_on ls_hv ls_hvb level_shifter
+xdrive_hs vdd5 vss hs_hv gp gate_driver_hs
+xdrive_ls vdd5 vss ls_hv gn gate_driver_ls
+xbridge vdd5 vss gp gn out hs_drain sense half_bridge
+xocp vdd5 vdd18 vss sense hs_drain gp iref trip ocp_sense
+
+* wire loads, 0.2 fF/um
+cw_hs_on hs_on vss 10f
+cw_ls_on ls_on vss 10f
+cw_hs_hv hs_hv vss 20f
+cw_ls_hv ls_hv vss 20f
+cw_hs_drain hs_drain vss 40f
+cw_sense sense vss 40f
+.ends bridge_side
+
+* CHANNEL
+.subckt channel vdd5 vdd18 vss inp inn outp outn clk rst_n cal_en ibias iocp cal_done fault
+xbias vdd5 vss ibias iocp vcm ib_pre ib_tri ib_cmpa ib_cmpb iref_a iref_b bias_gen
+
+* 1.8 V controls of 5 V switches
+xshift_clk vdd5 vdd18 vss clk clk_hv clk_hvb level_shifter
+xshift_hold vdd5 vdd18 vss tri_hold tri_hold_hv tri_hold_hvb level_shifter
+xshift_short vdd5 vdd18 vss in_short in_short_hv in_short_hvb level_shifter
+
+* signal path
+xpre vdd5 vss inp inn outp_pre outn_pre vcm ib_pre in_short_hv preamp
+xtri vdd5 vss clk_hv vcm tri ib_tri tri_hold_hv triangle_gen
+xcmp_a vdd5 vdd18 vss outp_pre tri pwm_a ib_cmpa hyst_en ta6 ta5 ta4 ta3 ta2 ta1 ta0 pwm_comparator
+xcmp_b vdd5 vdd18 vss outn_pre tri pwm_b ib_cmpb hyst_en tb6 tb5 tb4 tb3 tb2 tb1 tb0 pwm_comparator
+xside_a vdd5 vdd18 vss pwm_a bridge_en iref_a outp trip_a bridge_side
+xside_b vdd5 vdd18 vss pwm_b bridge_en iref_b outn trip_b bridge_side
+
+* controller
+xctl vdd18 vss clk rst_n cal_en pwm_a pwm_b trip_a trip_b
++ ta6 ta5 ta4 ta3 ta2 ta1 ta0 tb6 tb5 tb4 tb3 tb2 tb1 tb0
++ hyst_en tri_hold in_short bridge_en cal_done fault cal_ctrl_cosim
+
+* wire loads, 0.2 fF/um of estimated route
+cw_vcm vcm vss 100f
+cw_outp_pre outp_pre vss 60f
+cw_outn_pre outn_pre vss 60f
+cw_tri tri vss 100f
+cw_clk_hv clk_hv vss 40f
+cw_hold_hv tri_hold_hv vss 40f
+cw_short_hv in_short_hv vss 40f
+cw_pwm_a pwm_a vss 40f
+cw_pwm_b pwm_b vss 40f
+cw_bridge_en bridge_en vss 60f
+cw_hyst_en hyst_en vss 60f
+cw_ib_pre ib_pre vss 40f
+cw_ib_tri ib_tri vss 40f
+cw_ib_cmpa ib_cmpa vss 40f
+cw_ib_cmpb ib_cmpb vss 40f
+cw_iref_a iref_a vss 60f
+cw_iref_b iref_b vss 60f
+cw_trip_a trip_a vss 60f
+cw_trip_b trip_b vss 60f
+.ends channel

@@ -1,0 +1,20 @@
+dead-time measure on PWL gates, a 1.2 V bump on the LS gate 1 ns after each HS turn-on
+* expect: dead_time_ns 14 +-0.05
+* expect: dead_time_min_ns 14 +-0.05
+* expect: dead_time_max_ns 14 +-0.05
+* expect: gate_edge_ns 4 +-0.05
+vhs hs 0 pwl(0n 0 117.02n 0 120.02n 5 500n 5 505n 0 1117.02n 0 1120.02n 5 1500n 5 1505n 0)
+rhs hs 0 1k
+vls ls 0 pwl(0n 5 100n 5 104n 0 118.44n 0 118.94n 1.2 119.94n 0 518.02n 0 520.02n 5 1100n 5 1104n 0 1118.44n 0 1118.94n 1.2 1119.94n 0 1518.02n 0 1520.02n 5)
+rls ls 0 1k
+.tran 0.05n 2100n
+.control
+run
+let dt_hs = v(hs)
+let dt_ls = v(ls)
+let dt_swing = 5
+let dt_from = 50n
+let dt_edges = 2
+.include $ROOT/benches/measure/dead_time.inc
+.endc
+.end

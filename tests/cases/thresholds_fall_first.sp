@@ -1,0 +1,17 @@
+thresholds on a ramp, output falling first
+* expect: threshold_up_v 0.4995 +-0.0005
+* expect: threshold_down_v 0.3005 +-0.0005
+vin in 0 pwl(0 0 10u 1 20u 0)
+vout out 0 pwl(0 1.8 3u 1.8 3.01u 0 15u 0 15.01u 1.8)
+rin in 0 1k
+rout out 0 1k
+.control
+tran 5n 20u
+let thr_in = v(in)
+let thr_out = v(out)
+let thr_level = 0.9
+.include $ROOT/benches/measure/thresholds.inc
+echo "threshold_up_v = $&thr_up"
+echo "threshold_down_v = $&thr_down"
+.endc
+.end

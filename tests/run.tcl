@@ -1,0 +1,88 @@
+#!/usr/bin/env tclsh
+# Runs every measurement test deck in tests/cases and checks what it prints.
+#
+# A deck states its answer in comment lines:
+#   * expect: NAME VALUE +-TOLERANCE   the figure NAME must be printed within the tolerance
+#   * expect: fail                     ngspice must exit non-zero or print no figure
+# Decks include measures as $ROOT/..., which is replaced by the project root here.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build tests]
+file mkdir $work
+
+proc figures {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$} $line -> name value]
+            && [string is double -strict $value]} {
+            dict lappend found $name $value
+        }
+    }
+    return $found
+}
+
+proc run_case {root work deck} {
+    set text [read [set handle [open $deck]]]
+    close $handle
+    set expects {}
+    foreach line [split $text \n] {
+        if {[regexp {^\*\s*expect:\s*(.*)$} $line -> rule]} { lappend expects [string trim $rule] }
+    }
+    if {[llength $expects] == 0} { return [list 0 "no expect line"] }
+
+    set name [file rootname [file tail $deck]]
+    set copy [file join $work $name.sp]
+    set handle [open $copy w]
+    puts -nonewline $handle [string map [list {$ROOT} $root] $text]
+    close $handle
+
+    set status 0
+    if {[catch {exec ngspice -b $copy 2>@1} output options]} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} {
+            set status [lindex [dict get $options -errorcode] 2]
+        } else {
+            set status 1
+        }
+    }
+    set printed [figures $output]
+
+    foreach rule $expects {
+        if {$rule eq "fail"} {
+            if {$status == 0 && [dict size $printed] > 0} {
+                return [list 0 "expected a failure, got status 0 and [dict keys $printed]"]
+            }
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S+)\s+\+-(\S+)$} $rule -> figure value tolerance]} {
+            return [list 0 "unreadable expect line '$rule'"]
+        }
+        if {$status != 0} { return [list 0 "ngspice exited with $status"] }
+        if {![dict exists $printed $figure]} { return [list 0 "$figure not printed"] }
+        foreach got [dict get $printed $figure] {
+            if {abs($got - $value) > $tolerance} {
+                return [list 0 "$figure = $got, expected $value +-$tolerance"]
+            }
+        }
+    }
+    return [list 1 ""]
+}
+
+set passed 0
+set failed 0
+foreach deck [lsort [glob -nocomplain -directory [file join $root tests cases] *.sp]] {
+    lassign [run_case $root $work $deck] ok why
+    if {$ok} {
+        incr passed
+        puts "pass  [file tail $deck]"
+    } else {
+        incr failed
+        puts "FAIL  [file tail $deck]: $why"
+    }
+}
+if {$passed + $failed == 0} {
+    puts "no test decks found"
+    exit 1
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
