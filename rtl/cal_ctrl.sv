@@ -1,4 +1,5 @@
 // Power-up trim search, start sequence and overcurrent latch of the denbtl channel.
+`timescale 1ns / 1ps
 module cal_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -18,9 +19,9 @@ module cal_ctrl (
 );
 
   localparam logic [6:0] TRIM_MID = 7'd64;
-  localparam int SETTLE_CLOCKS = 4;
-  localparam int START_CLOCKS  = 4;
-  localparam int SOFT_CLOCKS   = 16;
+  localparam logic [4:0] SETTLE_CLOCKS = 5'd4;
+  localparam logic [4:0] START_CLOCKS  = 5'd4;
+  localparam logic [4:0] SOFT_CLOCKS   = 5'd16;
 
   typedef enum logic [2:0] {
     SETTLE, SEARCH_A, SEARCH_B, START, SOFT_START, RUN
@@ -30,6 +31,7 @@ module cal_ctrl (
   logic [4:0] count;      // clocks spent in the state
   logic [2:0] bit_index;  // trial bit of the search
   logic       run_enable;
+  logic       searching;  // cal_en taken at the end of settle
   logic [1:0] reset_sync;
   logic       rst_sync_n;
   logic [1:0] fault_sync;
@@ -66,40 +68,35 @@ module cal_ctrl (
       tri_hold   <= 1'b1;
       hyst_en    <= 1'b0;
       run_enable <= 1'b0;
+      searching  <= 1'b0;
       cal_done   <= 1'b0;
     end else if (!fault_sync[1]) begin
       count <= count + 5'd1;
       case (state)
         SETTLE:
           if (count == SETTLE_CLOCKS - 1) begin
-            count <= '0;
-            if (cal_en) begin
-              state     <= SEARCH_A;
-              bit_index <= 3'd6;
-              trim_a    <= TRIM_MID;
-            end else begin
-              state    <= START;
-              cal_done <= 1'b1;
-              tri_hold <= 1'b0;
-              hyst_en  <= 1'b1;
-            end
+            state     <= SEARCH_A;
+            count     <= '0;
+            bit_index <= 3'd6;
+            searching <= cal_en;
           end
 
         // Each edge reads the trial bit set on the edge before and sets the next one.
+        // With cal_en low the same clocks pass with both codes held at mid scale,
+        // so the triangle is released just as late and VCM has settled by then.
         SEARCH_A: begin
-          if (cmp_a) trim_a[bit_index] <= 1'b0;
+          if (searching && cmp_a) trim_a[bit_index] <= 1'b0;
           if (bit_index == 3'd0) begin
             state     <= SEARCH_B;
             bit_index <= 3'd6;
-            trim_b    <= TRIM_MID;
           end else begin
-            bit_index                 <= bit_index - 3'd1;
-            trim_a[bit_index - 3'd1] <= 1'b1;
+            bit_index <= bit_index - 3'd1;
+            if (searching) trim_a[bit_index - 3'd1] <= 1'b1;
           end
         end
 
         SEARCH_B: begin
-          if (cmp_b) trim_b[bit_index] <= 1'b0;
+          if (searching && cmp_b) trim_b[bit_index] <= 1'b0;
           if (bit_index == 3'd0) begin
             state    <= START;
             count    <= '0;
@@ -107,8 +104,8 @@ module cal_ctrl (
             tri_hold <= 1'b0;
             hyst_en  <= 1'b1;
           end else begin
-            bit_index                 <= bit_index - 3'd1;
-            trim_b[bit_index - 3'd1] <= 1'b1;
+            bit_index <= bit_index - 3'd1;
+            if (searching) trim_b[bit_index - 3'd1] <= 1'b1;
           end
         end
 
