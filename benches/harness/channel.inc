@@ -37,4 +37,6 @@ cload_n outn_load vss 1u
 rload outp_load outn_load 8
 .ic v(outp_load)={vdd/2} v(outn_load)={vdd/2}
 
-.options method=gear maxord=2 reltol=1e-3 abstol=1e-9 vntol=1e-5
+* Trapezoidal integration takes a third of the points that gear needed around
+* each bridge edge, for the same figures (doc/failures.md, whole-channel run time).
+.options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5
