@@ -7,6 +7,8 @@
 # Decks include measures as $ROOT/..., which is replaced by the project root here.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+# ngspice expands $ROOT itself in the includes that the measures nest
+set env(ROOT) $root
 set work [file join $root build tests]
 file mkdir $work
 

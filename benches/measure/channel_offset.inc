@@ -1,26 +1,92 @@
 * OFFSETS AND CALIBRATION TIME
-* Each offset is the mean differential load voltage over 20 PWM periods, as a magnitude.
+* Set period, release_untrimmed and release_trimmed (the two reset releases)
+* before the include. Each offset is the mean differential load voltage over 20
+* PWM periods from 4 periods after that pass's bridge start, as a magnitude.
+let vload_points = 0
 let vload = v(outp_load) - v(outn_load)
-meas tran vdd18_level find v(vdd18) at=235u
-meas tran offset_before avg vload from=42.86u to=100u
-meas tran offset_after avg vload from=182.86u to=240u
-meas tran done_at when v(cal_done) = 0.9 rise=1 td=101u
+let vload_points = length(vload)
+if vload_points < 3
+  echo "channel_offset: no load voltage in plot $curplot"
+  quit 1
+end
+let vdd18_level = 0
+meas tran vdd18_level find v(vdd18) at=10u
+let half_logic = 0.5 * vdd18_level
+let bs_period = period
+let bs_level = half_logic
+let bs_enable = v(xdut.bridge_en)
+let bs_tri = v(xdut.tri)
+let bs_vcm = v(xdut.vcm)
+let cr_period = period
+let cr_il_p = i(lcoil_p)
+let cr_il_n = i(lcoil_n)
+
+* PASS 1, UNTRIMMED
+let bs_after = release_untrimmed
+.include $ROOT/benches/measure/bridge_start.inc
+let window_from = bs_time + 4 * period
+let window_to = window_from + 20 * period
+if window_to > release_trimmed - 1u
+  echo "channel_offset: the untrimmed window runs into the second reset"
+  quit 1
+end
+let offset_before = 0
+meas tran offset_before avg vload from=$&window_from to=$&window_to
+let tri_mid_error_untrimmed_mv = 1e3 * bs_mid_error
+let cr_from = window_from
+let cr_to = window_to
+.include $ROOT/benches/measure/cm_ring.inc
+let cm_ring_untrimmed_ma = 1e3 * cr_amp
+
+* PASS 2, TRIMMED
+let bs_after = release_trimmed
+.include $ROOT/benches/measure/bridge_start.inc
+let window_from = bs_time + 4 * period
+let window_to = window_from + 20 * period
+let offset_after = 0
+meas tran offset_after avg vload from=$&window_from to=$&window_to
+let tri_mid_error_trimmed_mv = 1e3 * bs_mid_error
+let cr_from = window_from
+let cr_to = window_to
+.include $ROOT/benches/measure/cm_ring.inc
+let cm_ring_trimmed_ma = 1e3 * cr_amp
+
+let done_at = -1
+meas tran done_at when v(cal_done)=$&half_logic rise=1 td=$&release_trimmed
+if done_at < release_trimmed
+  echo "channel_offset: cal_done never rose after the second reset"
+  quit 1
+end
+let fault_max = 0
+meas tran fault_max max v(fault) from=5u to=$&window_to
+if fault_max > half_logic
+  echo "channel_offset: the overcurrent latch tripped during the run"
+  quit 1
+end
+
 let offset_untrimmed_mv = 1e3 * abs(offset_before)
 let offset_trimmed_mv = 1e3 * abs(offset_after)
-let calibration_time_us = 1e6 * (done_at - 101u)
+let calibration_time_us = 1e6 * (done_at - release_trimmed)
 echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
 echo "calibration_time_us = $&calibration_time_us"
+echo "tri_mid_error_untrimmed_mv = $&tri_mid_error_untrimmed_mv"
+echo "tri_mid_error_trimmed_mv = $&tri_mid_error_trimmed_mv"
+echo "cm_ring_untrimmed_ma = $&cm_ring_untrimmed_ma"
+echo "cm_ring_trimmed_ma = $&cm_ring_trimmed_ma"
 
 * TRIM CODES REACHED
 let code_a = 0
 let code_b = 0
 let weight = 64
+let code_at = window_to - period
 foreach bit 6 5 4 3 2 1 0
-  meas tran level_a find v(xdut.ta$bit) at=235u
-  meas tran level_b find v(xdut.tb$bit) at=235u
-  let code_a = code_a + weight * (level_a gt 0.5 * vdd18_level)
-  let code_b = code_b + weight * (level_b gt 0.5 * vdd18_level)
+  let level_a = 0
+  let level_b = 0
+  meas tran level_a find v(xdut.ta$bit) at=$&code_at
+  meas tran level_b find v(xdut.tb$bit) at=$&code_at
+  let code_a = code_a + weight * (level_a gt half_logic)
+  let code_b = code_b + weight * (level_b gt half_logic)
   let weight = weight / 2
 end
 echo "trim_code_a = $&code_a"
