@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 1380 100 0 1 {name=l18 lab=pwm_low}
 C {devices/lab_pin.sym} 1420 70 0 0 {name=l19 lab=vdd18}
 C {devices/lab_pin.sym} 1420 100 0 0 {name=l20 lab=vdd18}
 T {Ron 3 kohm, small against R} 1440 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MN_hs_charge L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MN_hs_charge L=0.15 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 70 0 0 {name=l21 lab=hs_charge}
 C {devices/lab_pin.sym} 1680 100 0 1 {name=l22 lab=pwm_low}
 C {devices/lab_pin.sym} 1720 130 0 0 {name=l23 lab=vss}
@@ -97,19 +97,19 @@ C {devices/lab_pin.sym} 780 500 0 1 {name=l55 lab=en}
 C {devices/lab_pin.sym} 820 470 0 0 {name=l56 lab=vdd18}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l57 lab=vdd18}
 T {three in series} 840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 500 0 0 {name=MN_hs_gate_pwm_high L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 500 0 0 {name=MN_hs_gate_pwm_high L=0.15 W=1.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 470 0 0 {name=l58 lab=hs_gate}
 C {devices/lab_pin.sym} 1080 500 0 1 {name=l59 lab=pwm_high}
 C {devices/lab_pin.sym} 1120 530 0 0 {name=l60 lab=hs_gate_x1}
 C {devices/lab_pin.sym} 1120 500 0 0 {name=l61 lab=vss}
 T {three in series} 1140 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 500 0 0 {name=MN_hs_gate_hs_ready L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 500 0 0 {name=MN_hs_gate_hs_ready L=0.15 W=1.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 470 0 0 {name=l62 lab=hs_gate_x1}
 C {devices/lab_pin.sym} 1380 500 0 1 {name=l63 lab=hs_ready}
 C {devices/lab_pin.sym} 1420 530 0 0 {name=l64 lab=hs_gate_x2}
 C {devices/lab_pin.sym} 1420 500 0 0 {name=l65 lab=vss}
 T {three in series} 1440 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 500 0 0 {name=MN_hs_gate_en L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 500 0 0 {name=MN_hs_gate_en L=0.15 W=1.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 470 0 0 {name=l66 lab=hs_gate_x2}
 C {devices/lab_pin.sym} 1680 500 0 1 {name=l67 lab=en}
 C {devices/lab_pin.sym} 1720 530 0 0 {name=l68 lab=vss}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 180 700 0 1 {name=l71 lab=hs_gate}
 C {devices/lab_pin.sym} 220 670 0 0 {name=l72 lab=vdd18}
 C {devices/lab_pin.sym} 220 700 0 0 {name=l73 lab=vdd18}
 T {drives level_shifter input} 240 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=MN_hs_out L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=MN_hs_out L=0.15 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 670 0 0 {name=l74 lab=hs_on}
 C {devices/lab_pin.sym} 480 700 0 1 {name=l75 lab=hs_gate}
 C {devices/lab_pin.sym} 520 730 0 0 {name=l76 lab=vss}
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 780 900 0 1 {name=l91 lab=pwm_high}
 C {devices/lab_pin.sym} 820 870 0 0 {name=l92 lab=vdd18}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l93 lab=vdd18}
 T {Ron 3 kohm, small against R} 840 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 900 0 0 {name=MN_ls_charge L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 900 0 0 {name=MN_ls_charge L=0.15 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 870 0 0 {name=l94 lab=ls_charge}
 C {devices/lab_pin.sym} 1080 900 0 1 {name=l95 lab=pwm_high}
 C {devices/lab_pin.sym} 1120 930 0 0 {name=l96 lab=vss}
@@ -214,19 +214,19 @@ C {devices/lab_pin.sym} 180 1300 0 1 {name=l128 lab=en}
 C {devices/lab_pin.sym} 220 1270 0 0 {name=l129 lab=vdd18}
 C {devices/lab_pin.sym} 220 1300 0 0 {name=l130 lab=vdd18}
 T {three in series} 240 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1300 0 0 {name=MN_ls_gate_pwm_low L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1300 0 0 {name=MN_ls_gate_pwm_low L=0.15 W=1.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1270 0 0 {name=l131 lab=ls_gate}
 C {devices/lab_pin.sym} 480 1300 0 1 {name=l132 lab=pwm_low}
 C {devices/lab_pin.sym} 520 1330 0 0 {name=l133 lab=ls_gate_x1}
 C {devices/lab_pin.sym} 520 1300 0 0 {name=l134 lab=vss}
 T {three in series} 540 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=MN_ls_gate_ls_ready L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=MN_ls_gate_ls_ready L=0.15 W=1.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1270 0 0 {name=l135 lab=ls_gate_x1}
 C {devices/lab_pin.sym} 780 1300 0 1 {name=l136 lab=ls_ready}
 C {devices/lab_pin.sym} 820 1330 0 0 {name=l137 lab=ls_gate_x2}
 C {devices/lab_pin.sym} 820 1300 0 0 {name=l138 lab=vss}
 T {three in series} 840 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1300 0 0 {name=MN_ls_gate_en L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1300 0 0 {name=MN_ls_gate_en L=0.15 W=1.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1270 0 0 {name=l139 lab=ls_gate_x2}
 C {devices/lab_pin.sym} 1080 1300 0 1 {name=l140 lab=en}
 C {devices/lab_pin.sym} 1120 1330 0 0 {name=l141 lab=vss}
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 1380 1300 0 1 {name=l144 lab=ls_gate}
 C {devices/lab_pin.sym} 1420 1270 0 0 {name=l145 lab=vdd18}
 C {devices/lab_pin.sym} 1420 1300 0 0 {name=l146 lab=vdd18}
 T {drives level_shifter input} 1440 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1300 0 0 {name=MN_ls_out L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1300 0 0 {name=MN_ls_out L=0.15 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1270 0 0 {name=l147 lab=ls_on}
 C {devices/lab_pin.sym} 1680 1300 0 1 {name=l148 lab=ls_gate}
 C {devices/lab_pin.sym} 1720 1330 0 0 {name=l149 lab=vss}
@@ -276,3 +276,4 @@ C {devices/capa.sym} 500 1700 0 0 {name=Cw_pwm_high value=10f m=1}
 C {devices/lab_pin.sym} 500 1670 0 0 {name=l165 lab=pwm_high}
 C {devices/lab_pin.sym} 500 1730 0 0 {name=l166 lab=vss}
 T {wire-load estimate, minimum net} 540 1740 0 0 0.2 0.2 {}
+T {1.8 V NMOS are drawn in fingers of 0.5 um at most. Wider fingers of the kit model need twice the Newton iterations at ff and -40 C.} 240 -80 0 0 0.3 0.3 {}

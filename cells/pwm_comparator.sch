@@ -199,12 +199,12 @@ C {devices/lab_pin.sym} 1780 760 0 0 {name=l118 lab=l2}
 C {devices/lab_pin.sym} 1820 730 0 0 {name=l119 lab=vdd18}
 C {devices/lab_pin.sym} 1820 760 0 0 {name=l120 lab=vdd18}
 T {output drive for a gate load} 1840 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 760 0 0 {name=MO2N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 760 0 0 {name=MO2N L=0.15 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 730 0 0 {name=l121 lab=out}
 C {devices/lab_pin.sym} 2100 760 0 0 {name=l122 lab=l2}
 C {devices/lab_pin.sym} 2140 790 0 0 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 2140 760 0 0 {name=l124 lab=vss}
-T {output drive for a gate load} 2160 800 0 0 0.2 0.2 {}
+T {output drive, 0.5 um fingers for convergence at ff and -40 C} 2160 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2440 760 0 0 {name=MD0 L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2460 730 0 0 {name=l125 lab=x0}
 C {devices/lab_pin.sym} 2420 760 0 0 {name=l126 lab=ndac}
