@@ -42,6 +42,6 @@ clean:
 	rm -rf build/xschem build/cosim build/tests
 
 # RECORDED RUNS OUTSIDE CI
-.PHONY: inrush vdd18-late
-inrush vdd18-late: all
+.PHONY: inrush vdd18-late reset-run
+inrush vdd18-late reset-run: all
 	signoff sim runs/recorded.toml $(subst -,_,$@) --corner $(CORNER) --out build/runs/$@
