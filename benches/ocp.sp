@@ -1,7 +1,7 @@
 denbtl ocp: trip level and response with a load terminal shorted to ground
 
-* Both bridge sides, the channel's bias_gen and cal_ctrl (co-simulated), PWM from
-* 1.8 V sources. outp_load is shorted to ground through 50 mohm.
+* Both bridge sides, the channel's bias_gen and cal_ctrl (co-simulated).
+* outp_load is shorted to ground through 50 mohm.
 .include $ROOT/spice/channel.spice
 
 * SUPPLIES AND REFERENCES
@@ -12,49 +12,79 @@ iibias vdd5 ibias 10u
 iiocp vdd5 iocp 10u
 xbias vdd5 vss ibias iocp vcm ib_pre ib_tri ib_cmpa ib_cmpb iref_a iref_b bias_gen
 
+* PHASES
+* Phase 1 (to 18 us) holds HS on from zero current until the trip, for trip_a.
+* A PWM ramp would always peak at a turn-off, where the held decision, which
+* leans toward trip, would fire first and give a lower level.
+* Phases 2 to 9 start every 16 us, each with a reset that clears the fault.
+* Each ramps the current to delta below trip_a, turns HS off for the off-time
+* of its duty, then turns it on again and off a set lead after the current
+* crosses trip_a: 20% duty in phases 2 to 5 and 50% in 6 to 9, each with leads
+* of 5, 50, 100 and 200 ns. delta puts the crossing near the end of an
+* on-time of the duty's length, and keeps the peak before it clear of the
+* held decision's lean.
+.csparam logic_level = {vdd_logic}
+vwin win 0 pwl(0 0 4.5u 0 4.502u 1 17.95u 1 17.952u 0 21.5u 0 21.502u 1 33.95u 1 33.952u 0
++ 37.5u 0 37.502u 1 49.95u 1 49.952u 0 53.5u 0 53.502u 1 65.95u 1 65.952u 0 69.5u 0 69.502u 1
++ 81.95u 1 81.952u 0 85.5u 0 85.502u 1 97.95u 1 97.952u 0 101.5u 0 101.502u 1 113.95u 1
++ 113.952u 0 117.5u 0 117.502u 1 129.95u 1 129.952u 0 133.5u 0 133.502u 1 145.95u 1 145.952u 0)
+vclear clear 0 pwl(0 1 1u 1 1.002u 0 18u 0 18.002u 1 18.3u 1 18.302u 0 34u 0 34.002u 1 34.3u 1
++ 34.302u 0 50u 0 50.002u 1 50.3u 1 50.302u 0 66u 0 66.002u 1 66.3u 1 66.302u 0 82u 0 82.002u 1
++ 82.3u 1 82.302u 0 98u 0 98.002u 1 98.3u 1 98.302u 0 114u 0 114.002u 1 114.3u 1 114.302u 0
++ 130u 0 130.002u 1 130.3u 1 130.302u 0)
+vdelta delta 0 pwl(0 -10 18u -10 18.002u 0.05 82u 0.05 82.002u 0.22)
+voff_time off_time 0 pwl(0 100 18u 100 18.002u 2.286 82u 2.286 82.002u 1.429)
+vlead lead 0 pwl(0 1000 18u 1000 18.002u 5 34u 5 34.002u 50 50u 50 50.002u 100 66u 100 66.002u 200
++ 82u 200 82.002u 5 98u 5 98.002u 50 114u 50 114.002u 100 130u 100 130.002u 200)
+
 * CONTROLLER
-* The controller clock runs at 3.5 MHz here, so the 10 clocks from reset release
-* to bridge_en take 2.9 us and each phase stays short. Nothing else uses it.
-vclk clk_src 0 pulse(0 {vdd_logic} 0 2n 2n 140.85n 285.7n)
+* The clock runs at 10 MHz in a burst at the start of each phase, until
+* bridge_en has risen. The fault path has no clock in it.
+vclk_gate clk_gate 0 pwl(0 0 0.46u 0 0.462u 1 4.06u 1 4.062u 0 18.06u 0 18.062u 1 21.36u 1
++ 21.362u 0 34.06u 0 34.062u 1 37.36u 1 37.362u 0 50.06u 0 50.062u 1 53.36u 1 53.362u 0 66.06u 0
++ 66.062u 1 69.36u 1 69.362u 0 82.06u 0 82.062u 1 85.36u 1 85.362u 0 98.06u 0 98.062u 1 101.36u 1
++ 101.362u 0 114.06u 0 114.062u 1 117.36u 1 117.362u 0 130.06u 0 130.062u 1 133.36u 1 133.362u 0)
+bclk clk_src 0 v = {vdd_logic} * v(clk_gate) * 0.5 * (1 + tanh(10 * sin(6.2832e7 * time)))
 rclk clk_src clk 100
+brst rst_src 0 v = {vdd_logic} * (1 - v(clear))
 rrst rst_src rst_n 1k
 vcal cal_en 0 0
 xctl vdd18 vss clk rst_n cal_en pwm_a pwm_b trip_a trip_b
 + ta6 ta5 ta4 ta3 ta2 ta1 ta0 tb6 tb5 tb4 tb3 tb2 tb1 tb0
 + hyst_en tri_hold in_short bridge_en cal_done fault cal_ctrl_cosim
 
-* PWM
-* Phase 1 (5 to 50 us) ramps the current slowly at 20% duty, for trip_a.
-* Phase 2 (60 to 80 us) runs 50% duty. Phases 3 to 7 (from 80 us, 17 us each)
-* hold HS on from zero current for 6.06 us plus -100, 5, 50, 100 and 200 ns,
-* placing the nominal 1.3 A crossing that long before HS turn-off. The reset at
-* the start of every phase clears the fault and lets the coil current decay.
-vpwm_a pwm_a_src 0 pwl(
-+ 0 0 5u 0 5.002u {vdd_logic} 5.5714u {vdd_logic} 5.5734u 0 7.857u 0 7.859u {vdd_logic} 8.4284u
-+ {vdd_logic} 8.4304u 0 10.714u 0 10.716u {vdd_logic} 11.2854u {vdd_logic} 11.2874u 0 13.571u 0
-+ 13.573u {vdd_logic} 14.1424u {vdd_logic} 14.1444u 0 16.428u 0 16.43u {vdd_logic} 16.9994u
-+ {vdd_logic} 17.0014u 0 19.285u 0 19.287u {vdd_logic} 19.8564u {vdd_logic} 19.8584u 0 22.142u 0
-+ 22.144u {vdd_logic} 22.7134u {vdd_logic} 22.7154u 0 24.999u 0 25.001u {vdd_logic} 25.5704u
-+ {vdd_logic} 25.5724u 0 27.856u 0 27.858u {vdd_logic} 28.4274u {vdd_logic} 28.4294u 0 30.713u 0
-+ 30.715u {vdd_logic} 31.2844u {vdd_logic} 31.2864u 0 33.57u 0 33.572u {vdd_logic} 34.1414u
-+ {vdd_logic} 34.1434u 0 36.427u 0 36.429u {vdd_logic} 36.9984u {vdd_logic} 37.0004u 0 39.284u 0
-+ 39.286u {vdd_logic} 39.8554u {vdd_logic} 39.8574u 0 42.141u 0 42.143u {vdd_logic} 42.7124u
-+ {vdd_logic} 42.7144u 0 44.998u 0 45u {vdd_logic} 45.5694u {vdd_logic} 45.5714u 0 60u 0 60.002u
-+ {vdd_logic} 61.4285u {vdd_logic} 61.4305u 0 62.857u 0 62.859u {vdd_logic} 64.2855u {vdd_logic}
-+ 64.2875u 0 65.714u 0 65.716u {vdd_logic} 67.1425u {vdd_logic} 67.1445u 0 68.571u 0 68.573u
-+ {vdd_logic} 69.9995u {vdd_logic} 70.0015u 0 71.428u 0 71.43u {vdd_logic} 72.8565u {vdd_logic}
-+ 72.8585u 0 74.285u 0 74.287u {vdd_logic} 75.7135u {vdd_logic} 75.7155u 0 77.142u 0 77.144u
-+ {vdd_logic} 78.5705u {vdd_logic} 78.5725u 0 89.5u 0 89.502u {vdd_logic} 95.46u {vdd_logic} 95.462u 0
-+ 106.5u 0 106.502u {vdd_logic} 112.565u {vdd_logic} 112.567u 0 123.5u 0 123.502u {vdd_logic} 129.61u
-+ {vdd_logic} 129.612u 0 140.5u 0 140.502u {vdd_logic} 146.66u {vdd_logic} 146.662u 0 157.5u 0
-+ 157.502u {vdd_logic} 163.76u {vdd_logic} 163.762u 0)
-vrst rst_src 0 pwl(
-+ 0 0 1u 0 1.002u {vdd_logic} 50u {vdd_logic} 50.002u 0 56u 0 56.002u {vdd_logic} 80u {vdd_logic}
-+ 80.002u 0 86u 0 86.002u {vdd_logic} 97u {vdd_logic} 97.002u 0 103u 0 103.002u {vdd_logic} 114u
-+ {vdd_logic} 114.002u 0 120u 0 120.002u {vdd_logic} 131u {vdd_logic} 131.002u 0 137u 0 137.002u
-+ {vdd_logic} 148u {vdd_logic} 148.002u 0 154u 0 154.002u {vdd_logic})
+* HS COMMAND
+* Each state below is a 1 pF node charged at 1 V/ns and emptied by clear.
+* held follows the switch current (1 V/A) until the first trip and then keeps
+* it. charged is set when the current reaches held - delta, timer counts
+* microseconds from then, so go comes one off-time later. crossed is set when
+* the current then reaches held, and lag counts nanoseconds from then to the
+* lead. command follows its target with a 1 ns time constant.
+.func step(x) {0.5 * (1 + tanh(x))}
+.func state(x) {step((x - 0.5) / 0.05)}
+bcaptured 0 captured i = 1m * step((v(trip_a) - 0.5 * {vdd_logic}) / 0.05) * step((1.2 - v(captured)) / 0.05)
+bheld 0 held i = 1m * (1 - state(v(captured))) * (i(vcoil_a) - v(held))
+bcharged 0 charged i = 1m * v(win) * step((i(vcoil_a) - v(held) + v(delta)) / 0.5m)
++ * step((1.2 - v(charged)) / 0.05) - 1m * v(clear) * v(charged)
+btimer 0 timer i = 1u * state(v(charged)) - 1m * v(clear) * v(timer)
+bcrossed 0 crossed i = 1m * step((v(timer) - v(off_time)) / 0.002) * step((i(vcoil_a) - v(held)) / 0.2m)
++ * step((1.2 - v(crossed)) / 0.05) - 1m * v(clear) * v(crossed)
+blag 0 lag i = 1m * state(v(crossed)) - 1m * v(clear) * v(lag)
+ccaptured captured 0 1p
+cheld held 0 1p
+ccharged charged 0 1p
+ctimer timer 0 1p
+ccrossed crossed 0 1p
+clag lag 0 1p
+bcommand 0 command i = 1m * (v(win) * (1 - state(v(charged)) + step((v(timer) - v(off_time)) / 0.002)
++ * (1 - step((v(lag) - v(lead)) / 0.05))) - v(command))
+ccommand command 0 1p
+bpwm_a pwm_a_src 0 v = {vdd_logic} * v(command)
 rpwm_a pwm_a_src pwm_a 1k
-vpwm_b pwm_b_src 0 pulse(0 {vdd_logic} 5u 2n 2n 1.4265u 2.857u)
+
+* Side B switches in phase with side A, as both sides do at zero input. Its
+* edges then fall on side A's, which keeps the run short.
+bpwm_b pwm_b_src 0 v = {vdd_logic} * v(command)
 rpwm_b pwm_b_src pwm_b 1k
 
 * OUTPUT STAGE
@@ -76,11 +106,36 @@ rshort outp_load vss 50m
 * The load capacitors start at VDD5/2; the shorted one discharges at once.
 .ic v(outn_load)={vdd/2}
 
-.save i(vcoil_a) v(trip_a) v(fault) v(vdd5) v(vdd18)
-+ v(xside_a.gp) v(xside_a.gn) v(xside_b.gp) v(xside_b.gn) v(pwm_a)
+.save i(vcoil_a) v(trip_a) v(fault) v(vdd5) v(vdd18) v(pwm_a) v(held)
++ v(xside_a.gp) v(xside_a.gn) v(xside_b.gp) v(xside_b.gn)
 .options method=gear maxord=2 reltol=1e-3 abstol=1e-9 vntol=1e-5
 .control
-tran 2n 165u 0 20n uic
+tran 2n 146u 0 20n uic
+rusage all
+
+let supply = v(vdd5)
+let hs_off_a = (supply - v(xside_a.gp)) lt 0.7
+let ls_off_a = v(xside_a.gn) lt 0.7
+let hs_off_b = (supply - v(xside_b.gp)) lt 0.7
+let ls_off_b = v(xside_b.gn) lt 0.7
+let ocp_bridge_off = hs_off_a * ls_off_a * hs_off_b * ls_off_b
+let ocp_current = i(vcoil_a)
+let ocp_trip = v(trip_a)
+let ocp_command = v(pwm_a)
+let ocp_level = 0.5 * logic_level
+let ocp_first_from = 4.5u
+let ocp_first_to = 18u
+let ocp_from = vector(8) * 16u + 18u
+let ocp_to = ocp_from + 15.95u
+let ocp_duty = vector(8)
+let ocp_duty[0] = 20
+let ocp_duty[1] = 20
+let ocp_duty[2] = 20
+let ocp_duty[3] = 20
+let ocp_duty[4] = 50
+let ocp_duty[5] = 50
+let ocp_duty[6] = 50
+let ocp_duty[7] = 50
 .include $ROOT/benches/measure/ocp_response.inc
 .endc
 .end

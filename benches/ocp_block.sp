@@ -1,10 +1,14 @@
 OCP block check, trip level and late crossings
 * The coil's far end is held so that about 0.9 A flows at the operating point, then
 * shorted to ground, so the HS current ramps from there. trip_a comes from a
-* ramp ten times slower, started just under the level found on the fast ramp. Each
-* late case turns HS off a set time after the fast ramp crosses trip_a.
+* ramp ten times slower, started just under the level found on the fast ramp:
+* the far end then drops by 0.46 V only. Each late case turns HS off a set
+* time after the fast ramp crosses trip_a, first in one long on-time, then at
+* 20% and 50% duty: HS is off for the off-time of the duty, and the current at
+* turn-on is set so that the crossing falls near the end of an on-time of the
+* duty's length.
 
-.param coil=22u far_start=4.64 hs_off=1 sim_stop=4u
+.param coil=22u far_start=4.64 far_end=0 hs_first_off=1 hs_on_again=2 hs_off=3
 .csparam far_start_v = {far_start}
 
 * SUPPLIES AND BIAS
@@ -13,7 +17,9 @@ vdd18 vdd18 0 {vdd_logic}
 iiref iref 0 10u
 
 * GATES, 5 NS EDGES THROUGH 0.2 OHM
-vgp gp_src 0 pwl(0 0 {hs_off} 0 {hs_off+5n} {vdd})
+* HS is on until hs_first_off, off until hs_on_again, then on until hs_off.
+vgp gp_src 0 pwl(0 0 {hs_first_off} 0 {hs_first_off+5n} {vdd} {hs_on_again} {vdd}
++ {hs_on_again+5n} 0 {hs_off} 0 {hs_off+5n} {vdd})
 rgp gp_src gp 0.2
 vgn gn_src 0 0
 rgn gn_src gn 0.2
@@ -25,7 +31,7 @@ xocp vdd5 vdd18 0 sense hs_drain gp iref trip ocp_sense
 vcoil out coil_in 0
 lcoil coil_in coil_mid {coil}
 rcoil coil_mid far 0.1
-vfar far 0 pwl(0 {far_start} 10n 0)
+vfar far 0 pwl(0 {far_start} 10n {far_end})
 
 * LOAD ON TRIP, ONE CONTROLLER INPUT
 xlp tripb trip vdd18 vdd18 sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,11 +40,12 @@ xln tripb trip 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 p
 .csparam logic_level = {vdd_logic}
 .csparam supply_v = {vdd}
 .save i(vcoil) trip gp
+.options method=gear maxord=2 reltol=1e-3 abstol=1e-9 vntol=1e-5
 
 .control
 let rsp_trip_level = logic_level / 2
 
-* FAST RAMP, 22 UH
+* FAST RAMP
 tran 2n 4u
 let rsp_current = i(vcoil)
 let rsp_trip = v(trip)
@@ -48,13 +55,17 @@ let trip_fast_a = rsp_current_at_trip
 echo "trip_fast_a = $&trip_fast_a"
 let start_current = i(vcoil)[0]
 let path_ohm = (supply_v - far_start_v) / start_current
+set path_ohm = $&path_ohm
+set supply = $&supply_v
 let slow_start = supply_v - (trip_fast_a - 0.03) * path_ohm
+let slow_end = slow_start - 0.46
 set slow_start = $&slow_start
+set slow_end = $&slow_end
+destroy all
 
-* SLOW RAMP, 220 UH
-alterparam coil = 220u
+* SLOW RAMP
 alterparam far_start = $slow_start
-alterparam sim_stop = 3u
+alterparam far_end = $slow_end
 reset
 tran 2n 3u
 let rsp_current = i(vcoil)
@@ -67,8 +78,8 @@ set trip_a = $&trip_a
 destroy all
 
 * CROSSING OF TRIP_A ON THE FAST RAMP
-alterparam coil = 22u
 alterparam far_start = 4.64
+alterparam far_end = 0
 reset
 tran 2n 4u
 let rsp_current = i(vcoil)
@@ -78,15 +89,25 @@ let rsp_level = $trip_a
 let fast_response_ns = rsp_response * 1e9
 echo "response_ramp_ns = $&fast_response_ns"
 set cross_time = $&rsp_t_cross
+set fast_cross = $&rsp_t_cross
+let before = rsp_t_cross - 20n
+let after = rsp_t_cross + 20n
+let current_before = 0
+let current_after = 0
+meas tran current_before find i(vcoil) at=$&before
+meas tran current_after find i(vcoil) at=$&after
+let slope = (current_after - current_before) / 40n
+set slope = $&slope
 destroy all
 
-* LATE CROSSINGS
-foreach lead 200 50 5
+* LATE CROSSINGS IN ONE LONG ON-TIME
+set late_worst = -1
+foreach lead 200 100 50 20 5
   let hs_off_time = $cross_time + $lead * 1e-9
   let stop_time = hs_off_time + 1.5e-6
   set hs_off_time = $&hs_off_time
   set stop_time = $&stop_time
-  alterparam hs_off = $hs_off_time
+  alterparam hs_first_off = $hs_off_time
   reset
   tran 2n $stop_time
   let rsp_current = i(vcoil)
@@ -95,20 +116,89 @@ foreach lead 200 50 5
 .include $ROOT/benches/measure/trip_response.inc
   let response_ns = rsp_response * 1e9
   echo "response_ns_lead_$lead = $&response_ns"
+  let late_worst = $late_worst
+  if response_ns > late_worst
+    let late_worst = response_ns
+  end
+  set late_worst = $&late_worst
   destroy all
 end
 
+* LATE CROSSINGS AT 20% AND 50% DUTY
+* The first pass finds the crossing with HS left on, and moves the current at
+* the operating point so that the crossing comes 100 ns before the end of a
+* nominal on-time. The second pass finds the crossing again from there.
+alterparam hs_first_off = 10n
+alterparam hs_off = 1
+foreach duty 20 50
+  let off_time = 2.857e-6 * (1 - $duty / 100)
+  let on_time = 2.857e-6 * $duty / 100
+  let on_again = 10n + off_time
+  set on_again = $&on_again
+  set on_time = $&on_time
+  set stop_time = 6e-6
+  alterparam hs_on_again = $on_again
+  let op_current = $trip_a - 0.04
+  set op_current = $&op_current
+  foreach pass 1 2
+    let far_start = $supply - $op_current * $path_ohm
+    set far_start = $&far_start
+    alterparam far_start = $far_start
+    reset
+    tran 2n $stop_time
+    let rsp_current = i(vcoil)
+    let rsp_trip = v(trip)
+    let rsp_level = $trip_a
+.include $ROOT/benches/measure/trip_response.inc
+    let early = rsp_t_cross - $on_again - ($on_time - 100n)
+    let op_current = $op_current + early * $slope
+    set op_current = $&op_current
+    set cross_time = $&rsp_t_cross
+    destroy all
+  end
+  foreach lead 200 100 50 20 5
+    let hs_off_time = $cross_time + $lead * 1e-9
+    let stop_time = hs_off_time + 1.5e-6
+    let on_ns = 1e9 * (hs_off_time - $on_again)
+    set hs_off_time = $&hs_off_time
+    set stop_time = $&stop_time
+    alterparam hs_off = $hs_off_time
+    reset
+    tran 2n $stop_time
+    let rsp_current = i(vcoil)
+    let rsp_trip = v(trip)
+    let rsp_level = $trip_a
+.include $ROOT/benches/measure/trip_response.inc
+    let response_ns = rsp_response * 1e9
+    echo "on-time $&on_ns ns"
+    echo "response_ns_duty{$duty}_lead_$lead = $&response_ns"
+    let late_worst = $late_worst
+    if response_ns > late_worst
+      let late_worst = response_ns
+    end
+    set late_worst = $&late_worst
+    destroy all
+  end
+  alterparam hs_off = 1
+end
+
+* WORST LATE CROSSING
+echo "late_trip_ns = $late_worst"
+
 * TURN-OFF 400 NS AHEAD OF THE CROSSING MUST NOT TRIP
-let hs_off_time = $cross_time - 400e-9
+alterparam far_start = 4.64
+alterparam hs_on_again = 2
+alterparam hs_off = 3
+let hs_off_time = $fast_cross - 400e-9
 let stop_time = hs_off_time + 1.5e-6
 set hs_off_time = $&hs_off_time
 set stop_time = $&stop_time
-alterparam hs_off = $hs_off_time
+alterparam hs_first_off = $hs_off_time
 reset
 tran 2n $stop_time
 let trip_peak = 0
 meas tran trip_peak max v(trip)
-let false_trip = trip_peak > rsp_trip_level
+let false_trip = trip_peak gt rsp_trip_level
 echo "false_trip = $&false_trip"
 .endc
 
