@@ -32,18 +32,44 @@ C {devices/lab_pin.sym} 1080 100 0 1 {name=l14 lab=stage1}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1120 100 0 0 {name=l16 lab=vss}
 T {stage 2, strong NMOS for fast HS turn-off} 1140 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 100 0 0 {name=MP_stage3 L=0.5 W=600 nf=60 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 130 0 0 {name=l17 lab=out}
-C {devices/lab_pin.sym} 1380 100 0 1 {name=l18 lab=stage2}
-C {devices/lab_pin.sym} 1420 70 0 0 {name=l19 lab=vdd5}
-C {devices/lab_pin.sym} 1420 100 0 0 {name=l20 lab=vdd5}
-T {stage 3, PMOS 9 ohm holds gp against Miller current} 1440 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 500 0 0 {name=MP_stage3a L=0.5 W=100 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 220 530 0 0 {name=l100 lab=out}
+C {devices/lab_pin.sym} 180 500 0 1 {name=l101 lab=stage2}
+C {devices/lab_pin.sym} 220 470 0 0 {name=l102 lab=vdd5}
+C {devices/lab_pin.sym} 220 500 0 0 {name=l103 lab=vdd5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 500 0 0 {name=MP_stage3b L=0.5 W=100 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 520 530 0 0 {name=l104 lab=out}
+C {devices/lab_pin.sym} 480 500 0 1 {name=l105 lab=stage2}
+C {devices/lab_pin.sym} 520 470 0 0 {name=l106 lab=vdd5}
+C {devices/lab_pin.sym} 520 500 0 0 {name=l107 lab=vdd5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 500 0 0 {name=MP_stage3c L=0.5 W=100 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 530 0 0 {name=l108 lab=out}
+C {devices/lab_pin.sym} 780 500 0 1 {name=l109 lab=stage2}
+C {devices/lab_pin.sym} 820 470 0 0 {name=l110 lab=vdd5}
+C {devices/lab_pin.sym} 820 500 0 0 {name=l111 lab=vdd5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 500 0 0 {name=MP_stage3d L=0.5 W=100 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 530 0 0 {name=l112 lab=out}
+C {devices/lab_pin.sym} 1080 500 0 1 {name=l113 lab=stage2}
+C {devices/lab_pin.sym} 1120 470 0 0 {name=l114 lab=vdd5}
+C {devices/lab_pin.sym} 1120 500 0 0 {name=l115 lab=vdd5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 500 0 0 {name=MP_stage3e L=0.5 W=100 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 530 0 0 {name=l116 lab=out}
+C {devices/lab_pin.sym} 1380 500 0 1 {name=l117 lab=stage2}
+C {devices/lab_pin.sym} 1420 470 0 0 {name=l118 lab=vdd5}
+C {devices/lab_pin.sym} 1420 500 0 0 {name=l119 lab=vdd5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 500 0 0 {name=MP_stage3f L=0.5 W=100 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 530 0 0 {name=l120 lab=out}
+C {devices/lab_pin.sym} 1680 500 0 1 {name=l121 lab=stage2}
+C {devices/lab_pin.sym} 1720 470 0 0 {name=l122 lab=vdd5}
+C {devices/lab_pin.sym} 1720 500 0 0 {name=l123 lab=vdd5}
+T {stage 3 PMOS, 600 um as six instances, 9 ohm holds gp against Miller current} 240 560 0 0 0.2 0.2 {}
+T {One wide instance sends all its drain junction current through the single body network of the kit model. When gp is pulled above VDD5 the simulator then stalls.} 240 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 100 0 0 {name=MN_stage3 L=0.5 W=80 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 70 0 0 {name=l21 lab=out}
 C {devices/lab_pin.sym} 1680 100 0 1 {name=l22 lab=stage2}
 C {devices/lab_pin.sym} 1720 130 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1720 100 0 0 {name=l24 lab=vss}
-T {stage 3, PMOS 9 ohm holds gp against Miller current} 1740 140 0 0 0.2 0.2 {}
+T {stage 3 NMOS, turns HS on} 1740 140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 300 0 0 {name=Cw_stage1 value=10f m=1}
 C {devices/lab_pin.sym} 200 270 0 0 {name=l25 lab=stage1}
 C {devices/lab_pin.sym} 200 330 0 0 {name=l26 lab=vss}

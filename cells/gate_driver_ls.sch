@@ -49,13 +49,19 @@ C {devices/lab_pin.sym} 220 330 0 0 {name=l25 lab=out}
 C {devices/lab_pin.sym} 180 300 0 1 {name=l26 lab=stage3}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l27 lab=vdd5}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l28 lab=vdd5}
-T {stage 4, NMOS 10 ohm holds gn against Miller current} 240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 300 0 0 {name=MN_stage4 L=0.5 W=200 nf=20 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 520 270 0 0 {name=l29 lab=out}
-C {devices/lab_pin.sym} 480 300 0 1 {name=l30 lab=stage3}
-C {devices/lab_pin.sym} 520 330 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 520 300 0 0 {name=l32 lab=vss}
-T {stage 4, NMOS 10 ohm holds gn against Miller current} 540 340 0 0 0.2 0.2 {}
+T {stage 4 PMOS, turns LS on} 240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 500 0 0 {name=MN_stage4a L=0.5 W=100 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 220 470 0 0 {name=l100 lab=out}
+C {devices/lab_pin.sym} 180 500 0 1 {name=l101 lab=stage3}
+C {devices/lab_pin.sym} 220 530 0 0 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 220 500 0 0 {name=l103 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 500 0 0 {name=MN_stage4b L=0.5 W=100 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 520 470 0 0 {name=l104 lab=out}
+C {devices/lab_pin.sym} 480 500 0 1 {name=l105 lab=stage3}
+C {devices/lab_pin.sym} 520 530 0 0 {name=l106 lab=vss}
+C {devices/lab_pin.sym} 520 500 0 0 {name=l107 lab=vss}
+T {stage 4 NMOS, 200 um as two instances, 10 ohm holds gn against Miller current} 240 560 0 0 0.2 0.2 {}
+T {No instance is wider than 100 um, so no single body network of the kit model carries a whole driver's junction current.} 240 590 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 300 0 0 {name=Cw_stage1 value=10f m=1}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l33 lab=stage1}
 C {devices/lab_pin.sym} 800 330 0 0 {name=l34 lab=vss}
