@@ -1,0 +1,88 @@
+# Recorded runs
+
+The channel starts from a cold load, can be reset while it plays, and may see VDD5 before VDD18. Each of these cases takes the whole channel through a start-up or a mode change that is too long for CI, so it is run as a make target and its result is written down here, failures too.
+
+Every run simulates spice/channel.spice above the xschem leaves of cells/, with cal_ctrl (rtl/cal_ctrl.sv) co-simulated in Icarus through d_cosim. The shared channel harness supplies VDD5 and VDD18, the 350 kHz clock, the 100 ohm source impedance at each input and the bench load. No block is drawn yet, so every figure below comes from the schematic, at tt (tt models, 5.0 V, 27 °C, 1.80 V logic), one ngspice thread, with `set xtrtol=7` from the run configuration.
+
+| Target | Deck | Simulated | CPU time | Criterion | Result |
+|---|---|---|---|---|---|
+| `make inrush` | runs/inrush.sp | 150 µs | 227 s | Peak coil current under 1.0 A, Run reached, no trip | Pass |
+| `make reset-run` | runs/reset_run.sp | 262 µs | 239 s | Run reached again with no fault, both calibrations within one code, triangle within 1 mV of VCM at the first decision | Pass |
+| `make vdd18-late` | runs/vdd18_late.sp | 40 µs | 18 s | Every switch off (\|Vgs\| under 0.7 V) while VDD18 is absent | Pass (failed with the first-cut level_shifter) |
+
+Each target runs `signoff sim runs/recorded.toml BENCH --corner tt` into build/runs/NAME, where the log, the deck as run and a raw file of the saved nodes are kept. A deck exits with status 1 when one of its measures cannot be made or its criterion is missed, after printing what it measured. CPU time is ngspice's transient analysis time. The figures are from the circuit as it stands now, after the level_shifter default, the 0.5 µm fingers of the 1.8 V NMOS and the split driver devices (doc/failures.md). The long runs take 6.7 to 7.8 Newton iterations per accepted point.
+
+With reset released at 2 µs, cal_done rises at 57.1 µs, bridge_en at 68.6 µs and the input short opens at 114.3 µs. That is the 40th rising clock edge after release (2 for the reset synchroniser, 4 in Settle, 7 in each search, 4 in Start and 16 in Soft start).
+
+## Inrush from 0 V
+
+The load capacitors start at 0 V, where every CI bench starts them at VDD5/2. Full-scale input (0.63 V differential, held as DC on a 1.5 V common mode) is at the pins from the start, and reset is released at 2 µs with cal_en high. The run lasts 36 µs beyond Run.
+
+| Figure | Value |
+|---|---|
+| peak_coil_a | 0.718 A (coil B, 122.6 µs) |
+| run_at_us | 114.3 |
+| bridge_at_us | 68.6 |
+| fault_max_v | 0.000 V |
+| trim_code_a, trim_code_b | 53, 53 |
+| load_cm_peak_v (Soft start) | 4.75 V |
+| load_diff_end_v (140 to 150 µs) | 2.83 V |
+
+The run passes its criterion with 0.28 A of margin to the lowest trip level, and the fault latch never moves. What the waveforms show:
+
+- The calibration is not disturbed by the input. Both searches end at code 53, as they do with no input in the reset run.
+- In Soft start both coils carry the same current, up to 0.59 A at 75 µs, as the 50% duty step charges the load capacitors. The common mode then rings at 34 kHz with little damping. It overshoots to 4.75 V at 83.8 µs, swings back to 0.53 V at 97.4 µs, and is at its next crest (4.05 V) when the short opens. Soft start charges the load, but it does not settle it.
+- After Run the load differential settles at 2.83 V (4.5 V/V from the pins). The peak coil current is the sum of the differential step (0.40 A in each coil) and the common-mode ring that Soft start left behind (0.31 A at that moment). The load capacitor nodes swing from −0.41 V to 5.20 V while the ring lasts.
+- The ring's frequency is set by the bench load alone (22 µH and 1 µF), and Soft start lasts a fixed 16 clocks, so the share that the ring adds to the peak depends on its phase and decay when the short opens. Other corners were not run. At ss_hot the differential step grows with the gain (5.7 against 4.45 V/V), so that corner should be run before the margin is taken as known.
+
+## Reset during Run
+
+Reset is released at 2 µs with cal_en high and no input, and the load starts at VDD5/2 as in CI. After the first calibration, the bridge start and 11 µs of Run, reset is asserted at 125.714 µs for 1 µs. That instant is a rising clock edge, where the triangle sits at its low peak, 1.0 V below VCM. The second calibration, bridge start and Run then follow, and the run lasts 22 µs beyond the second Run.
+
+| Figure | Value |
+|---|---|
+| trim_code_a_first, trim_code_b_first | 53, 53 |
+| trim_code_a_second, trim_code_b_second | 53, 53 |
+| tri_hold_error_mv (second calibration) | 0.11 mV |
+| tri_hold_error_first_mv | 0.64 mV |
+| tri_at_hold_mv | −1000 mV |
+| hold_delay_ns (reset to tri_hold) | 5.3 |
+| gate_off_max_v (reset to second bridge start) | 0.4 mV |
+| run_first_us, run_second_us | 114.3, 240.0 |
+| peak_coil_a | 0.095 A |
+| fault_max_v | 0.000 V |
+
+The run passes. Both calibrations give the same codes, the channel reaches Run again at 240.0 µs, and no fault is latched. What the waveforms show:
+
+- tri_hold rises 5.3 ns after reset is asserted and bridge_en falls with it. Both high-side switches were on at that instant, and their gates are off (under 0.7 V) 8 ns later. The coil currents were only 6 mA at the triangle's low peak and die away within the hold.
+- Shorting the integrating capacitor pulls the triangle from −1000 mV to within 5 mV of VCM in 140 ns and within 0.3 mV in 170 ns. It then stays within 0.2 mV of VCM through the hold and both searches.
+- Both searches take the same path (64, 32, 48, 56, 52, 54, 53), first for A and then for B. Both comparators ending at the same code shows that these 11 codes are an offset common to both sides (this run has no mismatch), so they cancel at the load.
+- The first search runs while VCM is still rising from 0 V (2.41 V at the first decision, 2.49 V at the end of search A). The held triangle follows it within 0.64 mV, and the codes match those of the second search, made with VCM at 2.500 V.
+- After each release of the hold the triangle's mid level sits 35 to 40 mV below VCM for the first periods (32 mV at bridge start, under 2% of its 2.0 Vpp). The servo pulls it to 3 mV below VCM within about 30 µs.
+
+## VDD18 rising after VDD5
+
+VDD5 ramps from 0 to 5.0 V in 5 µs. VDD18 is absent until 20 µs and ramps to 1.80 V by 21 µs. Reset is held until 25 µs with cal_en low, so bridge_en stays low through the 40 µs run. The clock keeps running at the pins throughout, and the load capacitors start at 0 V.
+
+| Figure | First cut | Now |
+|---|---|---|
+| hs_a_max_v, hs_b_max_v (VDD18 absent) | 1.62 V | 0.239 V |
+| ls_a_max_v, ls_b_max_v (VDD18 absent) | 1.62 V | 0.009 V |
+| gate_later_max_v (20 to 40 µs) | 0.000 V | 0.000 V |
+| supply_peak_ma | 953 mA | 1.00 mA |
+| supply_absent_ma (15 to 20 µs) | 0.93 mA | 0.91 mA |
+
+The run passes now. With the first cut it failed. Between 1.12 µs and 1.62 µs, while VDD5 passed from 1.12 V to 1.62 V, every high-side gate was pulled to 0 V and every low-side gate to VDD5, so both half-bridges conducted straight across the supply (953 mA peak, 0.25 µC). The VDD18-absent default came from nov18, which two series PMOS (W 0.42 µm, L 20 µm, gates at VSS) pulled up to VDD5 so that the NMOS on nov18 held n2 low. In weak inversion that pull-up was far slower than the supply ramp. nov18 was still at 0.06 V when VDD5 reached 1.12 V, while the latch and the output inverters already switched, and the latch came up with n2 at VDD5. Slower ramps only narrowed the window (50 µs: 0.96 to 1.19 V and 180 mA, 500 µs: 0.82 to 0.99 V and 19 mA).
+
+level_shifter now takes nov18 from a 2.1 Mohm res_high_po to VDD5, which has no threshold, and an 8 × 8 µm MIM from VDD5 lifts it during fast ramps. A minimum NMOS on out, gated by nov18, holds the output low until the latch can resolve. Copies of the deck with other ramps and corners gave these results.
+
+| Ramp, corner | Largest HS \|Vgs\| | Largest LS \|Vgs\| | Peak VDD5 current |
+|---|---|---|---|
+| 5 µs, tt (the recorded run) | 0.239 V | 0.009 V | 1.00 mA |
+| 50 µs, tt | 0.209 V | 0.009 V | 1.00 mA |
+| 500 µs, tt | 0.176 V | 0.007 V | 0.99 mA |
+| 5 µs, ss_hot | 0.195 V | 0.012 V | 0.97 mA |
+| 5 µs, ss_cold | 0.260 V | 0.008 V | 1.00 mA |
+| 5 µs, ff_cold | 0.253 V | 0.007 V | 1.05 mA |
+
+The remaining high-side gate drive comes from gate_driver_hs, whose gate node lags VDD5 through the driver's own capacitances while the shifter output is already low. It stays well under the 0.7 V off threshold. The level_shifter bench now ramps VDD5 in 1 µs with VDD18 at 0 V and prints the largest output (out_ramp_max_v, 0.12 to 0.19 V over the corners).
