@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, and the first channel was reviewed again once it ran end to end. A second reading of the plan added two cases (S1 and S2). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 21 and 22 are still open and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - A 1.8 V clock at 1.62 V into the triangle's 0 to VDD5 inverter leaves its PMOS on, so the triangle runs to a rail. tri_hold and in_short fail the same way.
+     - Serious
+     - level_shifter on clk, tri_hold and in_short, with 5 V-level ports on triangle_gen and preamp.
+     - triangle bench at ss_cold (1.62 V logic), channel and power benches reaching bridge start and Run at every corner.
+   * - 2
+     - A gate-delay dead time moves 0.68 to 2.05 times over corners and reaches 28 ns at ss.
+     - Serious
+     - Delay from a res_high_po resistor and MIM capacitor, switch counted off below 0.7 V.
+     - dead_time row at every corner. The planted layout fault is not built yet.
+   * - 3
+     - One iocp pin into two diode inputs halves the reference, so the trip falls to 0.65 A and the power bench ends in Fault.
+     - Serious
+     - iocp enters bias_gen once and is mirrored to iref_a and iref_b.
+     - ocp bench with the channel's bias_gen, power bench failing on any fault.
+   * - 4
+     - A trip-level crossing 42 ns before HS turn-off dies with the sense current and the bridge is off 1.95 us after the crossing.
+     - Serious
+     - ocp_sense holds an above-trip decision across HS turn-off (see 20).
+     - ocp bench phases with the crossing late in the on-time.
+   * - 5
+     - Reset from Run left the triangle up to 1 V from VCM and the first search decision of A was wrong.
+     - Serious
+     - Hold shorts the integrating capacitor and freezes the servo.
+     - triangle bench hold error, recorded reset-during-run run (both calibrations give the same codes, triangle within 0.11 mV of VCM at the first decision). The logic bench is not built yet.
+   * - 6
+     - Release at a clock edge with a full first ramp starts the triangle half an amplitude off centre.
+     - Serious
+     - Half-strength first ramp after release.
+     - triangle bench start_error_pct at every corner.
+   * - 7
+     - Load capacitors starting at a rail make the common mode ring through the power windows (supply current 8 mA wrong, efficiency 4.5 points).
+     - Serious
+     - Every bench starts the load capacitors at VDD5/2 and the power bench takes supply power from an energy balance of each window.
+     - power and channel benches, recorded inrush run from 0 V.
+   * - 8
+     - Fault reruns and an optimistic channel rate would take CI to 73 to 110 minutes.
+     - Serious
+     - Three mismatch samples, merged power passes, faults aimed at short benches, channel rate measured.
+     - CI wall time and the rate in the failure notes.
+   * - 9
+     - At ff_cold the triangle reaches 2.71 Vpp and the gain 3.33 against a floor of 3.2.
+     - Moderate
+     - res_high_po integrator, 2.0 Vpp at typical, every-corner window of 3.0 to 7.0 V/V.
+     - gain row at every corner.
+   * - 10
+     - 25 mohm of metal inside the sense comparison moves the trip by 8 to 12% and takes it to 0.92 A.
+     - Moderate
+     - Kelvin tap at the HS drain, sense FET source at the HS device source, metal outside both taps.
+     - ocp_trip row at ff_cold.
+   * - 11
+     - With VDD5 up and VDD18 absent the level shifters' latches settle by mismatch and a half-bridge can shoot through.
+     - Moderate
+     - Level shifters default to the off state without VDD18.
+     - Recorded VDD18-late run and the level_shifter bench's VDD5 ramp without VDD18. The first cut failed (all four switches on while VDD5 passed 1.1 to 1.6 V, 953 mA). The default path is now a resistor and a MIM from VDD5, and the largest switch drive is 0.26 V at every corner.
+   * - 12
+     - At 3.0 V, ss, -40 C and 1.5 V input common mode the PMOS pair needs 3.05 V.
+     - Moderate
+     - Input common-mode range 0.5 V to VDD5 - 1.7 V.
+     - preamp bench at 3.0 V among the crossings, not run yet.
+   * - 13
+     - Bridge start with full input reached 0.84 A against a lowest trip of 1.0 A.
+     - Moderate
+     - Soft start keeps the input shorted for 16 clocks after bridge_en.
+     - Recorded inrush run: 0.718 A peak at tt.
+   * - 14
+     - Gain rows said "calibrated channel" while the power bench runs with cal_en low.
+     - Minor
+     - Gain from two DC inputs, so the trims do not enter.
+     - power bench.
+   * - 15
+     - The untrimmed window started about 3 us after the bridge.
+     - Minor
+     - Windows start 4 clocks after bridge_en, found from the run.
+     - channel bench.
+   * - 16
+     - The ocp bench cannot be shorter than 40 us.
+     - Minor
+     - Accepted. The bench clocks the controller in a 10 MHz burst at the start of each phase, so bridge_en comes 24 clocks after reset within 3.3 us.
+     - ocp bench.
+   * - 17
+     - "Bridge off" was read from the freewheeling current.
+     - Minor
+     - Defined at the gates (all four under 0.7 V).
+     - ocp bench.
+   * - 18
+     - 60 us of the power bench had not finished after 66 CPU minutes.
+     - Serious
+     - ``set xtrtol=7`` and trapezoidal integration.
+     - power and channel benches in CI, rate in the failure notes.
+   * - 19
+     - With cal_en low the triangle was released before VCM settled, the mid level sat 230 to 330 mV low and the common mode rang through every window.
+     - Serious
+     - The controller releases the triangle 20 clocks after reset release with cal_en high or low.
+     - power and channel benches print the mid-level error at bridge start and the common-mode ring in each window. The idle current is an energy balance.
+   * - 20
+     - A crossing 50 ns before HS turn-off never tripped, and the ocp bench's first phase never reached the trip level.
+     - Serious
+     - ocp_sense has its own comparator bias, and a 2% lean toward trip is steered into the sense load while HS is off, so a held value at the trip level completes the decision.
+     - ocp bench phases with leads of 5 to 200 ns at 20% and 50% duty, and the project rows ocp_late_trip and ocp_no_false_trip on ocp_block, which crosses a level found on a ten times slower ramp at the same leads.
+   * - 21
+     - Dead time at ff_cold is 9.25 ns against a floor of 8 ns.
+     - Moderate
+     - Open. The delay is to be centred before deadtime_gen is drawn.
+     - dead_time row at every corner (9.27 to 21.6 ns now).
+   * - 22
+     - Leaf schematics are grids of labelled devices.
+     - Moderate
+     - Open for pwm_comparator and deadtime_gen, to be redrawn before layout.
+     - Reading the sheets.
+   * - 23
+     - The channel's run time changed tenfold with the way the input common mode was driven.
+     - Serious
+     - Two causes were found and cured in the circuit. At ff_cold the kit's 1.8 V NMOS model needs twice the Newton iterations in fingers of 1 um and wider, so those devices are now 0.5 um fingers. In the dead time with reverse coil current the HS driver's single 600 um PMOS put its whole junction current through one body network of the model, and the simulator stalled with steps of 1e-17 s. No driver device is now wider than 100 um in one instance.
+     - power bench at ff_cold, recorded inrush run, and a half-bridge deck with both drivers and a coil at -0.7 A (runs recorded in the failure notes). Iterations per point are in the failure notes. Both input arrangements have not yet been compared on one deck.
+   * - S1
+     - A signal present at power-up is trimmed in as offset, because the short cannot remove it through the source resistance.
+     - Serious
+     - Already handled: the preamp opens a series switch between each pin and its Rin during the short, and the short sits on the Rin side.
+     - channel_signal bench, 0.3 V at the pins through calibration, row offset_signal of the project's own configuration.
+   * - S2
+     - A crossing 50 ns before HS turn-off is missed until the next period.
+     - Serious
+     - Same fault as 20.
+     - ocp_late_trip and ocp_no_false_trip rows, ocp bench lead sweep.

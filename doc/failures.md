@@ -1,0 +1,76 @@
+# Design failures
+
+Each entry is a failure met while building the channel, with its cause and the fix. Figures are from the schematic unless an entry says otherwise.
+
+## Whole-channel run time
+
+The first channel could not finish a power or channel run inside the 10-minute run time-out, so every whole-channel row stood pending.
+
+- Cause, first part: the d_cosim bridges are XSPICE A devices, and ngspice cuts trtol from 7 to 1 for the whole circuit when it sees one. `set xtrtol=7` in the configuration's `[spice] init` keeps the usual step control. With it, 60 us of the power bench's start took 113 s at tt, still 2.8 CPU s per simulated us once the bridge switched.
+- Cause, second part: gear integration (order 2) took three times the points of the trapezoidal rule around each bridge edge. On the same 45 us start at tt, gear needed 6,138 points and 81 s, and trap 2,701 points and 36 s.
+- Fix: `.options method=trap` in the channel harness. We checked it against gear on two decks. The output stage alone, both sides at 52% and 48% duty into the bench load for 60 us at tt, gave 181.63 mV across the load with gear and 181.75 mV with trap. The whole channel with 0.1 V differential input, 170 us from reset at tt, gave 455.97 mV with gear (404 s) and 455.24 mV with trap (193 s).
+- Rate after the fix, at tt with one thread per run and several runs sharing the machine: 0.5 CPU s per simulated us while the bridge is off, 1.0 to 1.7 while it switches. The power bench (258.6 us) takes 353 to 411 s, which is 1.4 to 1.6 s per simulated us overall, against the plan's budget of 1.5. Newton iterations per accepted point were 4.9 to 5.4 with either method.
+
+## Triangle released before VCM settled
+
+With cal_en low the controller released the triangle 6 clocks (17 us) after reset release, while VCM (a 1.1 Mohm divider into 10 pF, time constant near 5.7 us, from 0 V) was still about 100 mV low. The triangle's mid level then sat 230 to 330 mV below VDD5/2 when the bridge started, and the load's common mode rang at 34 kHz through every window.
+
+- Fix: with cal_en low the controller now passes through the same 14 search clocks with both codes held at mid scale, so the triangle is released 20 clocks (57 us) after reset release whatever cal_en is. VCM is within 0.3 mV of VDD5/2 at release, and the triangle's mid level at bridge start is 38 mV low at tt.
+- The common mode still rings by 10 to 30 mA of coil current, because a mid-level error of a few tens of mV moves the common-mode duty by a few percent. The benches print this amplitude and no longer read supply power from a plain mean (next entry).
+
+## Idle current read during the common-mode ring
+
+The first cut printed 1.03 mA of idle current, less than the 2.5 mA that the coils' 1 kohm resistors alone draw. A plain mean of the VDD5 current over a window is wrong by tens of mA while the load's common mode rings, because the coils and capacitors trade energy with the supply.
+
+- Fix: the power bench takes the energy that the coils and load capacitors gained in each window out of the VDD5 energy (benches/measure/energy_window.inc, with its tests). At tt the idle current is 4.74 mA by energy balance and 4.40 mA by a plain mean over the same 10 periods.
+
+## Gain taken near zero input
+
+With a 0.1 V differential step the gain read 4.79 V/V in one run and 4.51 V/V in another that differed only in its integration method and so in the phase of the common-mode ring. At small signal each coil's current reverses within every period, so whether an edge is soft or hard switched in dead time depends on a few tens of mA of common-mode current, and the gain around zero moves with it.
+
+- Fix: the second DC point is 0.4 V differential, close to the 2 V efficiency point, where each coil current keeps its sign through the period. The gain between 0 and 0.4 V is 4.56 V/V at tt, and the input that it predicts gives 1.998 V across the load.
+
+## Power bench stopped after the input step
+
+With gear integration, the power bench stopped with "timestep too small" 8 us after the ideal step (an `alter` of a DC source) that sets 2 V across the load.
+
+- Fix: the step now reaches the inputs through a 2 us RC from the source, the first step is a 10 us ramp, and the harness integrates with trap. The run has not stopped since.
+
+## Newton iterations at ff_cold
+
+At ff_cold the power bench took 13 to more than 22 minutes where tt took 6, because each accepted point needed 9 to 10 Newton iterations against 5 at tt. Cutting the output stage apart on its own deck at ff_cold located it. The half-bridge with ideal gate drive needed 3.2 iterations per point, the gate drivers alone 3.0, and deadtime_gen alone 12.4. Tolerances, itl4 and the trapezoidal damping factor changed nothing.
+
+- Cause: the kit's nfet_01v8 model converges badly at ff and -40 C in fingers of 1 um and of 1.5 um and wider. A two-inverter chain needs 3.7 to 5.3 iterations per point with such fingers and 2.4 to 2.9 with fingers of 0.42 to 0.84 um, while tt needs 2.5 to 2.8 with any of them. The 1.8 V PMOS showed no such effect.
+- Fix: every 1.8 V NMOS of our own is drawn in fingers of 0.5 um (W 1 as nf 2, W 1.5 as nf 3), in deadtime_gen, pwm_comparator, level_shifter and ocp_sense. deadtime_gen alone then needs 4.6 iterations per point at ff_cold, and the dead time moved by less than 0.02 ns at every corner. The first 150 us of the power bench at ff_cold took 114 s, against 412 s before.
+
+## Late overcurrent crossing lost
+
+ocp_sense missed a crossing 50 ns before HS turn-off, and the ocp bench never reached its response phases.
+
+- Cause, circuit: the sense current collapses as gp starts to rise, before the hold switch opens, so the held sample read 0.7 to 1.3% low and the comparator never completed its decision on it. The comparator's tail also shared a bias diode with the trip reference, and each comparator edge moved the reference by up to 25% for about 100 ns.
+- Fix, circuit: the comparator has its own bias diode, and while HS is off a 0.5 uA current (2% of the 25 uA reference) is steered into the sense load, so a held value at the trip level decides toward trip. A first version switched that current on and off, and its drain swing pulled the reference 1.8% the wrong way. A series resistor before the hold switch only halved the error and was dropped.
+- Cause, bench: phase 1 at 20% duty settled toward about 2 A with a 45 us time constant and never tripped, and the later phases assumed bridge_en 10 clocks after reset.
+- Fix, bench: phase 1 holds HS on from zero until the trip, and each later phase ends its on-time a set lead after the current crosses trip_a. d_cosim does not survive a second `tran` or a `reset`, so the ocp bench is one run. Trap made the bench's own 1 ns state nodes ring and moved leads by up to 13 ns, so the ocp bench keeps gear.
+- ocp_block crosses a trip level found on a ten times slower ramp, 5 to 200 ns before turn-off, and every case trips within 53 to 79 ns at every corner. In the ocp bench the continuous comparator has already decided when trip_a is crossed, so its response row does not exercise the held decision, and ocp_block's rows do.
+
+## Switches on while VDD5 rose without VDD18
+
+The recorded VDD18-late run found all four switches on while VDD5 passed 1.1 to 1.6 V, with 953 mA through both half-bridges.
+
+- Cause: the VDD18-absent default of level_shifter came from two series PMOS of W 0.42 um and L 20 um, which in weak inversion could not follow the ramp. The latch resolved first and came up on.
+- Fix: a 2.1 Mohm res_high_po (no threshold) and an 8 x 8 um MIM carry the default node with VDD5, and a minimum NMOS holds the output low until the latch resolves. A MIM alone kept the latch on with VDD5 held at 0.45 to 0.6 V, and a resistor body at VSS diluted the MIM's coupling. The largest switch drive while VDD18 is absent is now 0.26 V at every corner.
+
+## Recorded decks that could not fail
+
+- inrush.sp drove its inputs from VCVS controlled by a zero voltage, so no input was ever applied. The inputs are DC sources now.
+- runs/recorded.toml had no `set xtrtol=7`, so a recorded run would have crawled with trtol at 1.
+- None of the recorded decks exited non-zero on a missed criterion. Each now does, after printing its figures.
+- In the ngspice control language a `>` inside `let` is taken as output redirection. Comparisons use `gt`.
+
+## Simulator stalled in the dead time with reverse coil current
+
+The recorded inrush run ran in 144 s once and stalled past 15 minutes on a second run of the same deck, at 119.76 us with steps of 1e-17 s. A streamed copy of the run showed side B in the dead time after LS turn-off, with 0.7 A flowing from the coil into outn. outn had risen to 6.86 V through the HS drain junction and gp had been pulled to 5.94 V, above VDD5. The same stall came back on a deck of one half-bridge with both gate drivers and a coil started at -0.7 A, with trap and with gear, with KLU, and with tighter tolerances. With either driver replaced by a 2 ohm source it did not.
+
+- Cause: the kit's g5v0d10v5 model puts a fixed 50 ohm body network in every instance, whatever its width. The HS driver's last PMOS was one instance of 600 um, so all its drain junction current went through one body network when gp was driven above VDD5, and its internal body node swung by 90 mV while Newton failed step after step. The same model gives the 1.8 V drop across the power switch's drain junction at 0.7 A (24 instances of 1000 um).
+- Fix: no driver device is wider than 100 um in one instance. The HS driver's last PMOS is six instances of 100 um and the LS driver's last NMOS two. The half-bridge deck then runs 3 us in 784 points, the inrush run finishes in 227 s, and the dead time moved by less than 0.03 ns at every corner.
+- The power switches stay at 1000 um an instance, because splitting them tenfold would multiply the channel's run time. Their body diodes conduct with a drop about 1 V higher than a real switch's, so losses in the dead time are overstated.
