@@ -40,7 +40,9 @@ xln tripb trip 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 p
 .csparam logic_level = {vdd_logic}
 .csparam supply_v = {vdd}
 .save i(vcoil) trip gp
-.options method=gear maxord=2 reltol=1e-3 abstol=1e-9 vntol=1e-5
+* Gear's error estimate fell into steps of 1e-14 s at ss_hot in some duty cases,
+* on node noise at the Newton tolerance, where trap ran through.
+.options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5
 
 .control
 let rsp_trip_level = logic_level / 2
