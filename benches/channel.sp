@@ -24,5 +24,6 @@ let period = 2.857143u
 let release_untrimmed = 2u
 let release_trimmed = 138.2u
 .include $ROOT/benches/measure/channel_offset.inc
+rusage traniter accept trantime
 .endc
 .end

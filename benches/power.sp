@@ -10,10 +10,10 @@ vrst rst_src 0 pwl(0 0 2u 0 2.002u {vdd_logic})
 vcal cal_src 0 0
 
 * INPUT, 1.5 V COMMON MODE
-* Window 1 has zero input. Window 2 has 0.4 V differential, near the 2 V point,
-* because dead time makes the gain around zero some 6% higher than the gain over
-* the whole swing. The step is ramped over 10 us so the load's differential mode
-* is barely excited. vstep is altered at the end of window 2 to the input that
+* Window 1 has zero input. Window 2 has 0.4 V differential, near the 2 V point.
+* Around zero input the coil currents reverse within each period, so the dead
+* time's effect, and the gain there, move with the common-mode ring. The step is
+* ramped over 10 us so the load's differential mode is barely excited. vstep is altered at the end of window 2 to the input that
 * gives 2 V across the load, and reaches the inputs through a 2 us RC.
 vcm_in cm_in 0 1.5
 vdiff1 dp1 cm_in pwl(0 0 148.57u 0 158.57u 0.4)
@@ -123,6 +123,9 @@ let cm_ring_full_ma = 1e3 * cr_amp
 echo "load_v = $&load_volts"
 echo "cm_ring_full_ma = $&cm_ring_full_ma"
 echo "efficiency_pct = $&efficiency_pct"
+
+* RUN COST
+rusage traniter accept trantime
 
 * NO FAULT THROUGH THE RUN
 let fault_max = 0

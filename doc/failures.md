@@ -74,3 +74,11 @@ The recorded inrush run ran in 144 s once and stalled past 15 minutes on a secon
 - Cause: the kit's g5v0d10v5 model puts a fixed 50 ohm body network in every instance, whatever its width. The HS driver's last PMOS was one instance of 600 um, so all its drain junction current went through one body network when gp was driven above VDD5, and its internal body node swung by 90 mV while Newton failed step after step. The same model gives the 1.8 V drop across the power switch's drain junction at 0.7 A (24 instances of 1000 um).
 - Fix: no driver device is wider than 100 um in one instance. The HS driver's last PMOS is six instances of 100 um and the LS driver's last NMOS two. The half-bridge deck then runs 3 us in 784 points, the inrush run finishes in 227 s, and the dead time moved by less than 0.03 ns at every corner.
 - The power switches stay at 1000 um an instance, because splitting them tenfold would multiply the channel's run time. Their body diodes conduct with a drop about 1 V higher than a real switch's, so losses in the dead time are overstated.
+
+## Gear crawling in ocp_block at ss_hot
+
+In the first CI run ocp_block took about 20 minutes at ss_hot against 26 s at tt, which set CI's wall time. Each duty case there took 22,000 points, where the others took 2,000 to 3,000. A streamed copy of one case showed steps near 1e-14 s from the first nanosecond after the operating point, with every node moving by a few uV from point to point and nothing switching. Gear's error estimate was reading Newton noise at the tolerance as signal. Tighter vntol and abstol did not help, and trap ran the same case in 3,091 points, so ocp_block integrates with trap. The late-crossing figures moved by 0.2 ns at tt and ss_hot and by up to 9 ns at ss_cold, against a limit of 950 ns. At ss_hot ocp_block still takes several minutes, so this state is not fully cured.
+
+## CI time
+
+The first full CI run on this 8-core machine took 1966 s of wall time and 144 CPU minutes for all benches at all corners, three mismatch samples of the channel at each corner and the tests. About 20 minutes of the wall time was ocp_block at ss_hot under gear.
