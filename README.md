@@ -16,7 +16,7 @@ A fully differential preamplifier (gain 2) feeds two PWM comparators, one for ea
 
 ## Results
 
-The figures below come from the schematic (no block is drawn yet), from `signoff run signoff/denbtl.toml` as run by CI, with cal_ctrl co-simulated from its RTL in every whole-channel run. The worst value over the corners (and over three mismatch samples where the row has them) is given. Only SIGNOFF PASS is signed off, and the run ends SIGNOFF OPEN while signoff/pending holds rows.
+The figures below come from the schematic (no block is drawn yet), from `signoff run signoff/denbtl.toml` as run by `.ci/run` on a clean clone (28 minutes of wall time and 151 CPU minutes on 8 cores), with cal_ctrl co-simulated from its RTL in every whole-channel run. The worst value over the corners (and over three mismatch samples where the row has them) is given. Only SIGNOFF PASS is signed off, and the run ends SIGNOFF OPEN while signoff/pending holds rows.
 
 | Row | Limit | Value | Corner | From | Bench |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The figures below come from the schematic (no block is drawn yet), from `signoff
 | Triangle servo phase margin | at least 45 deg | 74.2 deg | ss_hot | schematic | triangle |
 | Sense-drain amplifier phase margin | at least 45 deg | 65.5 deg | ss_cold | schematic | ocp_loop |
 | Offset after trim, 0.3 V at the pins through calibration | at most 10 mV | 0.00 mV | tt | schematic | channel_signal |
-| Late-crossing trip, 5 to 200 ns before HS turn-off | at most 950 ns | 79 ns | ss_hot | schematic | ocp_block |
+| Late-crossing trip, 5 to 200 ns before HS turn-off | at most 950 ns | 81 ns | ss_cold | schematic | ocp_block |
 | False trip with HS off 400 ns early | none | none | every corner | schematic | ocp_block |
 | Efficiency at 500 mW (stretch) | at least 85 % | 88.0 % | tt | schematic | power |
 | Offset before trim (printed) | none | 12.5 to 86.6 mV | 12 runs | schematic | channel |

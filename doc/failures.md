@@ -81,4 +81,4 @@ In the first CI run ocp_block took about 20 minutes at ss_hot against 26 s at tt
 
 ## CI time
 
-The first full CI run on this 8-core machine took 1966 s of wall time and 144 CPU minutes for all benches at all corners, three mismatch samples of the channel at each corner and the tests. About 20 minutes of the wall time was ocp_block at ss_hot under gear.
+The first full CI run on this 8-core machine took 1966 s of wall time and 144 CPU minutes for all benches at all corners, three mismatch samples of the channel at each corner and the tests. About 20 minutes of the wall time was ocp_block at ss_hot under gear. With ocp_block on trap the next run took 1686 s and 151 CPU minutes, with ocp_block at ss_hot the last run to finish at about 13 minutes. The limit is 200 CPU minutes, so a 2-core machine would need about 75 minutes.
