@@ -9,7 +9,8 @@ The first channel could not finish a power or channel run inside the 10-minute r
 - Cause, first part: the d_cosim bridges are XSPICE A devices, and ngspice cuts trtol from 7 to 1 for the whole circuit when it sees one. `set xtrtol=7` in the configuration's `[spice] init` keeps the usual step control. With it, 60 us of the power bench's start took 113 s at tt, still 2.8 CPU s per simulated us once the bridge switched.
 - Cause, second part: gear integration (order 2) took three times the points of the trapezoidal rule around each bridge edge. On the same 45 us start at tt, gear needed 6,138 points and 81 s, and trap 2,701 points and 36 s.
 - Fix: `.options method=trap` in the channel harness. We checked it against gear on two decks. The output stage alone, both sides at 52% and 48% duty into the bench load for 60 us at tt, gave 181.63 mV across the load with gear and 181.75 mV with trap. The whole channel with 0.1 V differential input, 170 us from reset at tt, gave 455.97 mV with gear (404 s) and 455.24 mV with trap (193 s).
-- Rate after the fix, at tt with one thread per run and several runs sharing the machine: 0.5 CPU s per simulated us while the bridge is off, 1.0 to 1.7 while it switches. The power bench (258.6 us) takes 353 to 411 s, which is 1.4 to 1.6 s per simulated us overall, against the plan's budget of 1.5. Newton iterations per accepted point were 4.9 to 5.4 with either method.
+- Rate after the fix, at tt with one thread per run, measured on the start of the power bench with four runs sharing the machine: 0.5 CPU s per simulated us while the bridge is off and 1.0 while it switches at zero input, with 4.9 to 5.4 Newton iterations per accepted point.
+- Rate in the final CI run at tt, with eight runs on eight cores: the channel bench took 342 to 385 s for 275.8 us (1.2 to 1.4 s per simulated us, 6.9 to 7.1 iterations per point), and the power bench 500 s for 258.6 us (1.9 s per simulated us, 9.0 iterations per point). The power bench misses the plan's budget of 1.5 s per us. Its windows at 0.4 V and 2 V switch every edge hard, with the coil current into a body diode, and the power switches' body networks at 1000 um an instance (see the stall below) cost Newton iterations there. Trap, `set xtrtol=7`, the 0.5 um fingers of the 1.8 V NMOS and the split driver devices are what was tried and kept.
 
 ## Triangle released before VCM settled
 
