@@ -15,7 +15,11 @@ xbias vdd5 vss ibias iocp vcm ib_pre ib_tri ib_cmpa ib_cmpb iref_a iref_b bias_g
 * PHASES
 * Phase 1 (to 18 us) holds HS on from zero current until the trip, for trip_a.
 * A PWM ramp would always peak at a turn-off, where the held decision, which
-* leans toward trip, would fire first and give a lower level.
+* leans toward trip, would fire first and give a lower level. Above 1.25 A the
+* shorted terminal's ground end is lifted, so the coil sees about 0.44 V and the
+* current ramps ten times slower to the trip. trip_a is then the comparator's
+* own level, and not the level plus its delay on the fast ramp, so the response
+* phases count the comparator's delay.
 * Phases 2 to 9 start every 16 us, each with a reset that clears the fault.
 * Each ramps the current to delta below trip_a, turns HS off for the off-time
 * of its duty, then turns it on again and off a set lead after the current
@@ -102,11 +106,25 @@ rcoil_n coil_n outn_load 0.1
 rpar_n outn outn_load 1k
 cload_n outn_load vss 1u
 rload outp_load outn_load 8
-rshort outp_load vss 50m
+rshort outp_load short_end 50m
+
+* SLOW RAMP IN PHASE 1
+* lift_level follows the short's end voltage that leaves 0.44 V across the coil,
+* and is kept when lifted is set at 1.25 A. The lift is dropped by clear at the
+* end of phase 1.
+vslow slow 0 pwl(0 0 4.5u 0 4.502u 1 17.95u 1 17.952u 0)
+blifted 0 lifted i = 1m * v(slow) * step((i(vcoil_a) - 1.25) / 0.5m)
++ * step((1.2 - v(lifted)) / 0.05) - 1m * v(clear) * v(lifted)
+blift_level 0 lift_level i = 1m * (1 - state(v(lifted)))
++ * (v(outp) - 0.15 * i(vcoil_a) - 0.44 - v(lift_level))
+clifted lifted 0 1p
+clift_level lift_level 0 1p
+bshort short_end 0 v = state(v(lifted)) * v(lift_level)
+
 * The load capacitors start at VDD5/2; the shorted one discharges at once.
 .ic v(outn_load)={vdd/2}
 
-.save i(vcoil_a) v(trip_a) v(fault) v(vdd5) v(vdd18) v(pwm_a) v(held)
+.save i(vcoil_a) v(trip_a) v(fault) v(vdd5) v(vdd18) v(pwm_a) v(held) v(short_end)
 + v(xside_a.gp) v(xside_a.gn) v(xside_b.gp) v(xside_b.gn)
 .options method=gear maxord=2 reltol=1e-3 abstol=1e-9 vntol=1e-5
 .control

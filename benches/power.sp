@@ -13,8 +13,9 @@ vcal cal_src 0 0
 * Window 1 has zero input. Window 2 has 0.4 V differential, near the 2 V point.
 * Around zero input the coil currents reverse within each period, so the dead
 * time's effect, and the gain there, move with the common-mode ring. The step is
-* ramped over 10 us so the load's differential mode is barely excited. vstep is altered at the end of window 2 to the input that
-* gives 2 V across the load, and reaches the inputs through a 2 us RC.
+* ramped over 10 us so the load's differential mode is barely excited. vstep is
+* altered at the end of window 2 to the input that gives 2 V across the load,
+* and reaches the inputs through a 2 us RC.
 vcm_in cm_in 0 1.5
 vdiff1 dp1 cm_in pwl(0 0 148.57u 0 158.57u 0.4)
 vstep dp2_src dp1 0

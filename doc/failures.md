@@ -52,7 +52,14 @@ ocp_sense missed a crossing 50 ns before HS turn-off, and the ocp bench never re
 - Fix, circuit: the comparator has its own bias diode, and while HS is off a 0.5 uA current (2% of the 25 uA reference) is steered into the sense load, so a held value at the trip level decides toward trip. A first version switched that current on and off, and its drain swing pulled the reference 1.8% the wrong way. A series resistor before the hold switch only halved the error and was dropped.
 - Cause, bench: phase 1 at 20% duty settled toward about 2 A with a 45 us time constant and never tripped, and the later phases assumed bridge_en 10 clocks after reset.
 - Fix, bench: phase 1 holds HS on from zero until the trip, and each later phase ends its on-time a set lead after the current crosses trip_a. d_cosim does not survive a second `tran` or a `reset`, so the ocp bench is one run. Trap made the bench's own 1 ns state nodes ring and moved leads by up to 13 ns, so the ocp bench keeps gear.
-- ocp_block crosses a trip level found on a ten times slower ramp, 5 to 200 ns before turn-off, and every case trips within 53 to 79 ns at every corner. In the ocp bench the continuous comparator has already decided when trip_a is crossed, so its response row does not exercise the held decision, and ocp_block's rows do.
+- ocp_block crosses a trip level found on a ten times slower ramp, 5 to 200 ns before turn-off, and every case trips within 53 to 79 ns at every corner.
+
+## Overcurrent response that left out the comparator
+
+The ocp bench gave a worst response of 7.9 ns in CI, less than the comparator alone needs.
+
+- Cause, bench: trip_a was read where the trip output rose on the fast ramp into the short (about 0.2 A/us), so it held the comparator's level plus the current gained during its delay. Every response phase ramps just as fast, so the comparator had already decided when its current crossed trip_a, and the row counted only the logic and drivers.
+- Fix, bench: above 1.25 A in phase 1 the shorted terminal's ground end is lifted by a held bench voltage, so the coil sees about 0.44 V and the current ramps ten times slower to the trip. trip_a moved from 1.332 to 1.318 A at tt and from 1.340 to 1.324 A at ss_hot, and the worst response from 6.5 to 78 ns at tt and from 7.9 to 87 ns at ss_hot (`signoff sim` on the schematic), with the delay of the comparator and of the held decision in it.
 
 ## Switches on while VDD5 rose without VDD18
 
