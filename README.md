@@ -16,7 +16,7 @@ A fully differential preamplifier (gain 2) feeds two PWM comparators, one for ea
 
 ## Results
 
-The figures below come from the schematic (no block is drawn yet), from `signoff run signoff/denbtl.toml` as run by `.ci/run` on a clean clone (28 minutes of wall time and 151 CPU minutes on 8 cores), with cal_ctrl co-simulated from its RTL in every whole-channel run. The worst value over the corners (and over three mismatch samples where the row has them) is given. Only SIGNOFF PASS is signed off, and the run ends SIGNOFF OPEN while signoff/pending holds rows.
+The figures below come from the schematic (no block is drawn yet), from `signoff run signoff/denbtl.toml` as run by `.ci/run` on a clean clone (25 minutes of wall time and 128 CPU minutes on 8 cores), with cal_ctrl co-simulated from its RTL in every whole-channel run. The worst value over the corners (and over three mismatch samples where the row has them) is given. Only SIGNOFF PASS is signed off, and the run ends SIGNOFF OPEN while signoff/pending holds rows.
 
 | Row | Limit | Value | Corner | From | Bench |
 |---|---|---|---|---|---|
@@ -24,8 +24,8 @@ The figures below come from the schematic (no block is drawn yet), from `signoff
 | Dead time, every edge | 8 to 25 ns | 9.25 to 21.53 ns | ff_cold, ss_hot | schematic | deadtime |
 | Offset after trim, 3 mismatch samples | at most 10 mV | 3.02 mV | ss_hot | schematic | channel |
 | Calibration time | at most 100 us | 56.1 us | every corner | schematic | channel |
-| Overcurrent trip level | 1.0 to 1.6 A | 1.326 to 1.340 A | ff_cold, ss_cold | schematic | ocp |
-| Overcurrent response | at most 1000 ns | 7.9 ns | ss_hot | schematic | ocp |
+| Overcurrent trip level | 1.0 to 1.6 A | 1.312 to 1.326 A | ff_cold, ss_cold | schematic | ocp |
+| Overcurrent response | at most 1000 ns | 87.5 ns | ss_hot | schematic | ocp |
 | Supply current, no signal | at most 9 mA | 4.65 mA | tt | schematic | power |
 | Gain at typical | 4.0 to 5.0 V/V | 4.49 V/V | tt | schematic | power |
 | Gain at every corner | 3.0 to 7.0 V/V | 3.53 to 5.64 V/V | ff_cold, ss_hot | schematic | power |

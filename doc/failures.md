@@ -10,7 +10,7 @@ The first channel could not finish a power or channel run inside the 10-minute r
 - Cause, second part: gear integration (order 2) took three times the points of the trapezoidal rule around each bridge edge. On the same 45 us start at tt, gear needed 6,138 points and 81 s, and trap 2,701 points and 36 s.
 - Fix: `.options method=trap` in the channel harness. We checked it against gear on two decks. The output stage alone, both sides at 52% and 48% duty into the bench load for 60 us at tt, gave 181.63 mV across the load with gear and 181.75 mV with trap. The whole channel with 0.1 V differential input, 170 us from reset at tt, gave 455.97 mV with gear (404 s) and 455.24 mV with trap (193 s).
 - Rate after the fix, at tt with one thread per run, measured on the start of the power bench with four runs sharing the machine: 0.5 CPU s per simulated us while the bridge is off and 1.0 while it switches at zero input, with 4.9 to 5.4 Newton iterations per accepted point.
-- Rate in the final CI run at tt, with eight runs on eight cores: the channel bench took 342 to 385 s for 275.8 us (1.2 to 1.4 s per simulated us, 6.9 to 7.1 iterations per point), and the power bench 500 s for 258.6 us (1.9 s per simulated us, 9.0 iterations per point). The power bench misses the plan's budget of 1.5 s per us. Its windows at 0.4 V and 2 V switch every edge hard, with the coil current into a body diode, and the power switches' body networks at 1000 um an instance (see the stall below) cost Newton iterations there. Trap, `set xtrtol=7`, the 0.5 um fingers of the 1.8 V NMOS and the split driver devices are what was tried and kept.
+- Rate in the CI run of the whole channel at typical, at tt, with eight runs on eight cores: the channel bench took 342 to 385 s for 275.8 us (1.2 to 1.4 s per simulated us, 6.9 to 7.1 iterations per point), and the power bench 500 s for 258.6 us (1.9 s per simulated us, 9.0 iterations per point). The power bench misses the plan's budget of 1.5 s per us. Its windows at 0.4 V and 2 V switch every edge hard, with the coil current into a body diode, and the power switches' body networks at 1000 um an instance (see the stall below) cost Newton iterations there. Trap, `set xtrtol=7`, the 0.5 um fingers of the 1.8 V NMOS and the split driver devices are what was tried and kept.
 
 ## Triangle released before VCM settled
 
@@ -59,7 +59,7 @@ ocp_sense missed a crossing 50 ns before HS turn-off, and the ocp bench never re
 The ocp bench gave a worst response of 7.9 ns in CI, less than the comparator alone needs.
 
 - Cause, bench: trip_a was read where the trip output rose on the fast ramp into the short (about 0.2 A/us), so it held the comparator's level plus the current gained during its delay. Every response phase ramps just as fast, so the comparator had already decided when its current crossed trip_a, and the row counted only the logic and drivers.
-- Fix, bench: above 1.25 A in phase 1 the shorted terminal's ground end is lifted by a held bench voltage, so the coil sees about 0.44 V and the current ramps ten times slower to the trip. trip_a moved from 1.332 to 1.318 A at tt and from 1.340 to 1.324 A at ss_hot, and the worst response from 6.5 to 78 ns at tt and from 7.9 to 87 ns at ss_hot (`signoff sim` on the schematic), with the delay of the comparator and of the held decision in it.
+- Fix, bench: above 1.25 A in phase 1 the shorted terminal's ground end is lifted by a held bench voltage, so the coil sees about 0.44 V and the current ramps ten times slower to the trip. In the next CI run trip_a moved from 1.326 to 1.340 A over the corners to 1.312 to 1.326 A, and the worst response from 5.9 to 7.9 ns to 70 to 87 ns (schematic), with the delay of the comparator and of the held decision in it.
 
 ## Switches on while VDD5 rose without VDD18
 
@@ -89,4 +89,4 @@ In the first CI run ocp_block took about 20 minutes at ss_hot against 26 s at tt
 
 ## CI time
 
-The first full CI run on this 8-core machine took 1966 s of wall time and 144 CPU minutes for all benches at all corners, three mismatch samples of the channel at each corner and the tests. About 20 minutes of the wall time was ocp_block at ss_hot under gear. With ocp_block on trap the next run took 1686 s and 151 CPU minutes, with ocp_block at ss_hot the last run to finish at about 13 minutes. The limit is 200 CPU minutes, so a 2-core machine would need about 75 minutes.
+The first full CI run on this 8-core machine took 1966 s of wall time and 144 CPU minutes for all benches at all corners, three mismatch samples of the channel at each corner and the tests. About 20 minutes of the wall time was ocp_block at ss_hot under gear. With ocp_block on trap the next run took 1686 s and 151 CPU minutes, with ocp_block at ss_hot the last run to finish at about 13 minutes. The limit is 200 CPU minutes, so a 2-core machine would need about 75 minutes. After the ocp bench gained its slow ramp, CI took 1496 s and 128 CPU minutes, with the power bench at tt running at 1.7 s per simulated us (8.97 iterations per point), the channel bench at 1.1 to 1.2 (7.0 to 7.1), and ocp_block at ss_hot the last run, at 11 minutes.
