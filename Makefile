@@ -30,6 +30,24 @@ build/cosim:
 
 all: build/cosim/cal_ctrl.vvp
 
+# LAYOUT
+# Each script in layout/ draws one cell and writes CELL.gds in the folder that it runs in.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+.PHONY: layout
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl | build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >$*.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+build/layout:
+	mkdir -p $@
+
+all: layout
+
 # BENCHES
 .PHONY: sim test clean
 sim: all
@@ -39,7 +57,7 @@ test:
 	tclsh tests/run.tcl
 
 clean:
-	rm -rf build/xschem build/cosim build/tests
+	rm -rf build/xschem build/cosim build/tests build/layout
 
 # RECORDED RUNS OUTSIDE CI
 .PHONY: inrush vdd18-late reset-run
