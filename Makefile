@@ -60,6 +60,9 @@ clean:
 	rm -rf build/xschem build/cosim build/tests build/layout
 
 # RECORDED RUNS OUTSIDE CI
-.PHONY: inrush vdd18-late reset-run
-inrush vdd18-late reset-run: all
+.PHONY: inrush vdd18-late reset-run input-vcvs input-direct input-arrangement
+inrush vdd18-late reset-run input-vcvs input-direct: all
 	signoff sim runs/recorded.toml $(subst -,_,$@) --corner $(CORNER) --out build/runs/$@
+
+# The power bench's first pass with each input arrangement, for the iteration counts
+input-arrangement: input-vcvs input-direct

@@ -16,13 +16,15 @@ vdd5 vdd5 0 {vdd}
 vdd18 vdd18 0 {vdd_logic}
 iiref iref 0 10u
 
-* GATES, 5 NS EDGES THROUGH 0.2 OHM
+* GATES, 5 NS EDGES THROUGH 2 OHM
 * HS is on until hs_first_off, off until hs_on_again, then on until hs_off.
+* With 0.2 ohm the HS gate's time constant was 20 ps, and trap rang on it in
+* steps of 0.3 ps: one 50% duty case took 140 s at ss_hot, against 2 s here.
 vgp gp_src 0 pwl(0 0 {hs_first_off} 0 {hs_first_off+5n} {vdd} {hs_on_again} {vdd}
 + {hs_on_again+5n} 0 {hs_off} 0 {hs_off+5n} {vdd})
-rgp gp_src gp 0.2
+rgp gp_src gp 2
 vgn gn_src 0 0
-rgn gn_src gn 0.2
+rgn gn_src gn 2
 
 xhb vdd5 0 gp gn out hs_drain sense half_bridge
 xocp vdd5 vdd18 0 sense hs_drain gp iref trip ocp_sense

@@ -44,7 +44,7 @@ cinj_p inj_p xpre.gate_p 1e-18
 cinj_n inj_n xpre.gate_n 1e-18
 cinj_cm inj_cm xpre.cm_gate 1e-18
 
-.save vdd5 vcm inp inn i(vsupply_pre) outp outn xpre.sum_p xpre.sum_n xpre.gate_p xpre.gate_n xpre.cm_diode xpre.cm_gate
+.save vdd5 vcm inp inn i(vsupply_pre) outp outn xpre.drain_p xpre.drain_n xpre.sum_p xpre.sum_n xpre.gate_p xpre.gate_n xpre.cm_diode xpre.cm_gate
 
 .control
 set num_threads=1
@@ -88,15 +88,33 @@ meas ac gbw_hz when open_loop_db = 0 fall = 1
 let gbw_mhz = gbw_hz / 1e6
 echo "gbw_mhz = $&gbw_mhz"
 
+* FIRST STAGE'S OWN COMMON-MODE GAIN
+* With R5, R6 and R11 open and cm_gate held at ac ground, the same signal on
+* both gates reaches the drains through the tail's output resistance alone.
+* What returns to the sum nodes is the loop gain of the input pair's own
+* common-mode path through the feedback resistors, which is positive.
+alter vinj_n acphase = 0
+alter @r.xpre.xr11.x0.rbody[r] = 1e15
+alter vinj_cm acmag = 0
+alter cinj_cm = 1
+ac dec 10 10 1e3
+let gate_cm = (v(xpre.gate_p) + v(xpre.gate_n)) / 2
+let drain_cm = (v(xpre.drain_p) + v(xpre.drain_n)) / 2
+let sum_cm = (v(xpre.sum_p) + v(xpre.sum_n)) / 2
+let first_cm_gain = mag(drain_cm / gate_cm)
+let own_cm_loop = real(sum_cm / gate_cm)
+meas ac first_stage_cm_gain find first_cm_gain at=100
+meas ac own_cm_loop_gain find own_cm_loop at=100
+echo "first_stage_cm_gain = $&first_stage_cm_gain"
+echo "own_cm_loop_gain = $&own_cm_loop_gain"
+
 * COMMON-MODE LOOP
-* R5 and R6 stay open, so the main amplifier's own common-mode path through
-* the tail's output resistance, which is positive, is left out of this loop.
+* Broken at R11 with R5 and R6 still open, so the loop is the CMFB path alone.
 alter cinj_p = 1e-18
 alter cinj_n = 1e-18
 alter vinj_p acmag = 0
 alter vinj_n acmag = 0
-alter @r.xpre.xr11.x0.rbody[r] = 1e15
-alter cinj_cm = 1
+alter vinj_cm acmag = 1
 ac dec 50 10 1e9
 let loop_gain = -v(xpre.cm_diode) / v(xpre.cm_gate)
 set pm_figure = cm_phase_margin_deg
