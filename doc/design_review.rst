@@ -125,8 +125,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 23
      - The channel's run time changed tenfold with the way the input common mode was driven.
      - Serious
-     - Two causes were found and cured in the circuit. At ff_cold the kit's 1.8 V NMOS model needs twice the Newton iterations in fingers of 1 um and wider, so those devices are now 0.5 um fingers. In the dead time with reverse coil current the HS driver's single 600 um PMOS put its whole junction current through one body network of the model, and the simulator stalled with steps of 1e-17 s. No driver device is now wider than 100 um in one instance.
-     - power bench at ff_cold, recorded inrush run, and a half-bridge deck with both drivers and a coil at -0.7 A (runs recorded in the failure notes). Iterations per point are in the failure notes. Both input arrangements have not yet been compared on one deck.
+     - Two causes were found and cured in the circuit. At ff_cold the kit's 1.8 V NMOS model needs twice the Newton iterations in fingers of 1 um and wider, so those devices are now 0.5 um fingers. In the dead time with reverse coil current the HS driver's single 600 um PMOS put its whole junction current through one body network of the model, and the simulator stalled with steps of 1e-17 s. No driver device is now wider than 100 um in one instance. ocp_block drove the gates through 0.2 ohm, and trap rang on the 20 ps gate time constant at ss_hot. It now drives them through 2 ohm.
+     - power bench at ff_cold, recorded inrush run, and a half-bridge deck with both drivers and a coil at -0.7 A (runs recorded in the failure notes). ``make input-arrangement``: the power bench's first pass with each input arrangement, 8.13 and 8.17 iterations per point at tt. ocp_block at every corner in CI. Iterations per point and rates are in the failure notes.
    * - S1
      - A signal present at power-up is trimmed in as offset, because the short cannot remove it through the source resistance.
      - Serious

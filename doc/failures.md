@@ -87,6 +87,18 @@ The recorded inrush run ran in 144 s once and stalled past 15 minutes on a secon
 
 In the first CI run ocp_block took about 20 minutes at ss_hot against 26 s at tt, which set CI's wall time. Each duty case there took 22,000 points, where the others took 2,000 to 3,000. A streamed copy of one case showed steps near 1e-14 s from the first nanosecond after the operating point, with every node moving by a few uV from point to point and nothing switching. Gear's error estimate was reading Newton noise at the tolerance as signal. Tighter vntol and abstol did not help, and trap ran the same case in 3,091 points, so ocp_block integrates with trap. The late-crossing figures moved by 0.2 ns at tt and ss_hot and by up to 9 ns at ss_cold, against a limit of 950 ns. At ss_hot ocp_block still takes several minutes, so this state is not fully cured.
 
+With trap the 50% duty case at ss_hot still took 685,060 Newton iterations for 18,253 points (140 s), against about 6,800 iterations for the other cases. All but 3,000 of its points fell in the first 4 ns, in steps of 0.3 ps, while the gate sources' currents swung by 90 uA from point to point and nothing switched.
+
+- Cause: the bench drove both gates through 0.2 ohm, so the HS gate's time constant was about 20 ps, and trap rang on it at the first step. The real HS driver's last stage is six 100 um PMOS, several ohms.
+- Fix: the gates are driven through 2 ohm. The same case took 6,794 iterations and 1.9 s. The whole bench took 33 s at ss_hot (11 minutes in the last CI run) and 23 s at tt (201 s). The worst late-crossing response moved from 81.4 to 80.1 ns at ss_hot and from 70.1 to 72.8 ns at tt.
+
+## Input arrangement and iterations
+
+The first channel ran 60 us in 200 to 240 s with its inputs driven directly, and took more than 14 minutes with them driven the power bench's way, through a 0 V source and VCVS of gain 0.5 and -0.5. That case came from before the fixes above (0.5 um fingers at ff_cold, drivers of at most 100 um an instance).
+
+- Check: runs/input_vcvs.sp and runs/input_direct.sp (`make input-arrangement`) run the power bench's first pass, 201.43 us with zero input and then 0.4 V, once with the power bench's sources and once with each pin driven from its own source. At tt, alone on the machine: 91,594 iterations for 11,262 points (8.13 a point, 241 s) against 94,780 for 11,601 (8.17 a point, 220 s), within 3.5% of each other. Both reached Run with no trip and gave 4.65 and 4.63 mA of idle current and a gain of 4.49 and 4.45 V/V.
+- A copy of the direct deck that saved every node for 130 us had 35 steps under 10 ps in 6,346 points. The most active nodes from point to point were the controller's clock buffer output and the gate drivers' inner stages, each at bridge edges. Trap damping (`.options xmu=0.45`) gave 41,938 iterations against 42,115, so it was not adopted. The 6.6 to 8.2 iterations per point are spent at the bridge and clock edges, not in a state of tiny steps.
+
 ## CI time
 
 The first full CI run on this 8-core machine took 1966 s of wall time and 144 CPU minutes for all benches at all corners, three mismatch samples of the channel at each corner and the tests. About 20 minutes of the wall time was ocp_block at ss_hot under gear. With ocp_block on trap the next run took 1686 s and 151 CPU minutes, with ocp_block at ss_hot the last run to finish at about 13 minutes. The limit is 200 CPU minutes, so a 2-core machine would need about 75 minutes. After the ocp bench gained its slow ramp, CI took 1496 s and 128 CPU minutes, with the power bench at tt running at 1.7 s per simulated us (8.97 iterations per point), the channel bench at 1.1 to 1.2 (7.0 to 7.1), and ocp_block at ss_hot the last run, at 11 minutes.
