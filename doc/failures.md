@@ -7,6 +7,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 The first channel could not finish a power or channel run inside the 10-minute run time-out, so every whole-channel row stood pending.
 
 - Cause, first part: the d_cosim bridges are XSPICE A devices, and ngspice cuts trtol from 7 to 1 for the whole circuit when it sees one. `set xtrtol=7` in the configuration's `[spice] init` keeps the usual step control. With it, 60 us of the power bench's start took 113 s at tt, still 2.8 CPU s per simulated us once the bridge switched.
+- Check of `set xtrtol=7` on a short bench with the co-simulated controller: the ocp bench at tt gave a trip of 1.31763 A and a worst response of 77.49 ns with it (78,907 iterations, 116 s), and 1.31764 A and 77.32 ns without it (trtol cut to 1, 191,166 iterations, 273 s).
 - Cause, second part: gear integration (order 2) took three times the points of the trapezoidal rule around each bridge edge. On the same 45 us start at tt, gear needed 6,138 points and 81 s, and trap 2,701 points and 36 s.
 - Fix: `.options method=trap` in the channel harness. We checked it against gear on two decks. The output stage alone, both sides at 52% and 48% duty into the bench load for 60 us at tt, gave 181.63 mV across the load with gear and 181.75 mV with trap. The whole channel with 0.1 V differential input, 170 us from reset at tt, gave 455.97 mV with gear (404 s) and 455.24 mV with trap (193 s).
 - Rate after the fix, at tt with one thread per run, measured on the start of the power bench with four runs sharing the machine: 0.5 CPU s per simulated us while the bridge is off and 1.0 while it switches at zero input, with 4.9 to 5.4 Newton iterations per accepted point.
