@@ -379,11 +379,11 @@ N 3900 230 4140 230 {lab=vss}
 N 4140 230 4380 230 {lab=vss}
 N 4380 230 4620 230 {lab=vss}
 C {devices/lab_pin.sym} 3660 230 0 0 {name=l76 lab=vss}
-T {TRIM DAC, 62.5 NA UNITS OF W 1 L 8, CODE 64 IS ZERO} -60 560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 970 0 0 {name=MDR L=8 W=40 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {TRIM DAC, 57 NA UNITS OF W 1 L 8, CODE 64 IS ZERO} -60 560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 970 0 0 {name=MDR L=8 W=44 nf=44 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l77 lab=vss}
-T {reference diode,} 40 1010 0 0 0.2 0.2 {}
-T {40 units} 40 1025 0 0 0.2 0.2 {}
+T {reference diode, 44 units} 40 1010 0 0 0.2 0.2 {}
+T {centre the step over corners} 40 1025 0 0 0.2 0.2 {}
 N 20 860 20 900 {lab=ndac}
 N 20 900 20 940 {lab=ndac}
 N 20 900 -40 900 {lab=ndac}

@@ -146,22 +146,22 @@ proc unit {net} {
     return [list dev n5 1 8 1 ndac [list $net vss]]
 }
 
-# Trim DAC units, one centroid for every binary group: 0-6 bits, r reference diode,
-# s hysteresis sink, h the dn2 unit that centres code 64, d dummy
+# Trim DAC units, one centroid for every binary group and the reference: 0-6 bits,
+# r reference diode, s hysteresis sink, h the dn2 unit that centres code 64
 set dac {
-    65r6d65r665r665r6
+    65r6r65r665r665r6
     6r56s46r65r6s65r6
     6r546sr656r4s65r6
-    6r546sr65d6r465r6
+    6r546sr65r6r465r6
     6r54s6r564r6s54r6
     323s323101323h323
     6r45s6r465r6s45r6
-    6r564r6d56rs645r6
+    6r564r6r56rs645r6
     6r56s4r656rs645r6
     6r56s6r56r64s65r6
-    6r566r566r56d6r56
+    6r566r566r56r6r56
 }
-array set unitnet {0 x0 1 x1 2 x2 3 x3 4 x4 5 x5 6 x6 r ndac s hx h xh d vss}
+array set unitnet {0 x0 1 x1 2 x2 3 x3 4 x4 5 x5 6 x6 r ndac s hx h xh}
 
 set rows {}
 set ring {}
@@ -198,14 +198,6 @@ lappend rows {core mvp {
     {dev n5 1 1 1 nb {tailn vss}} {dev n5 1 1 1 nb {nb vss}}
 }}
 
-# Summing diodes, output sink and the 5 V inverters
-lappend rows {core mvp {
-    {dev n5 2 1 2 a {a vss a}} {dev n5 2 1 2 a {c vss c}}
-    {dev n5 2 1 2 b {b vss b}} {dev n5 2 1 4 b {o5 vss o5 vss o5}}
-    {dev n5 0.5 0.5 1 o5 {o5b vss}} {dev n5 0.5 0.5 1 o5b {o5bb vss}}
-    {dev n5 1 0.5 1 o5b {l1 vss}}
-}}
-
 # PMOS pair, ABBA between dummies, and the bias mirror
 lappend rows {core mvn {
     {dev p5 5 1 1 vdd5 {vdd5 vdd5}}
@@ -222,6 +214,14 @@ lappend rows {core mvn {
     {dev p5 2 1 2 dn2 {b vdd5 b}} {dev p5 2 1 2 dn2 {dn2 vdd5 dn2}}
     {dev p5 2 1 2 c {c vdd5 c}} {dev p5 2 1 4 c {o5 vdd5 o5 vdd5 o5}}
     {dev p5 0.5 0.5 1 o5 {o5b vdd5}} {dev p5 0.5 0.5 1 o5b {o5bb vdd5}}
+}}
+
+# Summing diodes, output sink and the 5 V inverters
+lappend rows {core mvp {
+    {dev n5 2 1 2 a {a vss a}} {dev n5 2 1 2 a {c vss c}}
+    {dev n5 2 1 2 b {b vss b}} {dev n5 2 1 4 b {o5 vss o5 vss o5}}
+    {dev n5 0.5 0.5 1 o5 {o5b vss}} {dev n5 0.5 0.5 1 o5b {o5bb vss}}
+    {dev n5 1 0.5 1 o5b {l1 vss}}
 }}
 
 # 1.8 V NMOS: bit complements and output buffer
@@ -286,12 +286,15 @@ for {set r 0} {$r < $nrows} {incr r} {
 }
 
 # Channels: below each row the gate tracks of that row, above it its tap strip and the S/D tracks.
+# Every DAC channel has room for the most tracks any DAC row needs, so that the rows are
+# evenly spaced and the centroids hold in y too.
+array set slots {dac,g 2 dac,sd 7 core,g 0 core,sd 0}
 foreach b {dac core} {
     set y 0
-    set last ""
     for {set r 0} {$r < $nrows} {incr r} {
         if {$block($r) ne $b} continue
         set y [expr {$y + $MARGIN}]
+        set y [expr {$y + max(0, $slots($b,g) - [llength $gatenets($r)]) * $PITCH}]
         foreach n $gatenets($r) {
             set gtrack($r,$n) [expr {$y + $PITCH / 2}]
             lappend tracks($b,$n) $gtrack($r,$n)
@@ -309,23 +312,28 @@ foreach b {dac core} {
             lappend tracks($b,$n) $sdtrack($r,$n)
             set y [expr {$y + $PITCH}]
         }
+        set y [expr {$y + max(0, $slots($b,sd) - [llength $sdnets($r)]) * $PITCH}]
     }
-    set blockh($b) $y
 }
 
-# Trunks, each block its own, for nets with more than one track or in both blocks
-set x [expr {[u 1.5]}]
-foreach b {dac core} o {core dac} {
-    foreach key [lsort [array names tracks $b,*]] {
-        set n [lindex [split $key ,] 1]
-        if {[llength $tracks($key)] > 1 || [info exists tracks($o,$n)]} {
-            set trunk($b,$n) $x
-            set x [expr {$x + $TRUNK}]
-        }
+# Trunks of the dac block stand in a column right of it, for nets with more than one
+# track or in the core too. Those in both blocks are joined in m4 near the bottom.
+set x [u 1.5]
+set y [u 2]
+foreach key [lsort [array names tracks dac,*]] {
+    set n [lindex [split $key ,] 1]
+    if {[llength $tracks($key)] > 1 || [info exists tracks(core,$n)]} {
+        set trunk($key) $x
+        set x [expr {$x + $TRUNK}]
     }
-    set x [expr {$x + [u 1.5]}]
+    if {[info exists tracks(core,$n)]} {
+        set jumper($n) $y
+        lappend tracks(dac,$n) $y
+        lappend tracks(core,$n) $y
+        set y [expr {$y + [u 1]}]
+    }
 }
-set xcore $x
+set xcore [expr {$x + [u 1.5]}]
 for {set r 0} {$r < $nrows} {incr r} {
     set shift($r) [expr {$block($r) eq "dac" ? -$roww($r) : $xcore}]
 }
@@ -421,7 +429,42 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
 }
 
-# TRACKS AND TRUNKS
+# CORE TRUNKS
+# Each stands among the pins of its net, on the free column nearest their median.
+set wanted {}
+foreach key [array names tracks core,*] {
+    set n [lindex [split $key ,] 1]
+    if {[llength $tracks($key)] < 2} continue
+    set xs {}
+    foreach p [array names pins *,$n,*] {
+        if {$block([lindex [split $p ,] 0]) eq "core"} {lappend xs {*}$pins($p)}
+    }
+    set xs [lsort -integer $xs]
+    lappend wanted [list $n [lindex $xs [expr {[llength $xs] / 2}]]]
+}
+set placed {}
+foreach entry [lsort -integer -index 1 $wanted] {
+    lassign $entry n want
+    set y1 [expr {[tcl::mathfunc::min {*}$tracks(core,$n)] - 100}]
+    set y2 [expr {[tcl::mathfunc::max {*}$tracks(core,$n)] + 100}]
+    for {set k 0} {$k < 400} {incr k} {
+        set x [expr {$want + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $TRUNK}]
+        if {$x < $xcore} continue
+        set free 1
+        foreach p $placed {
+            lassign $p px py1 py2
+            if {abs($x - $px) < $TRUNK && $y1 < $py2 + 60 && $py1 < $y2 + 60} {
+                set free 0
+                break
+            }
+        }
+        if {$free} break
+    }
+    set trunk(core,$n) $x
+    lappend placed [list $x $y1 $y2]
+}
+
+# TRACKS, TRUNKS AND JUMPERS
 foreach key [array names pins] {
     lassign [split $key ,] r net side
     set ty [expr {$side eq "sd" ? $sdtrack($r,$net) : $gtrack($r,$net)}]
@@ -436,25 +479,19 @@ foreach key [array names pins] {
     }
     rect m2 $x1 [expr {$ty - $TRACK / 2}] $x2 [expr {$ty + $TRACK / 2}]
 }
-
-# Nets of both blocks: the two trunks are joined in m4, one jumper every micron
-set y [u 2]
-foreach key [lsort [array names trunk dac,*]] {
-    set net [lindex [split $key ,] 1]
-    if {![info exists trunk(core,$net)]} continue
-    foreach b {dac core} {
-        set x $trunk($b,$net)
-        box values [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-        sky130::via3_draw
-        lappend tracks($b,$net) $y
-    }
-    rect m4 [expr {$trunk(dac,$net) - 33}] [expr {$y - 33}] [expr {$trunk(core,$net) + 33}] [expr {$y + 33}]
-    set y [expr {$y + [u 1]}]
-}
 foreach key [array names trunk] {
     set ys $tracks($key)
     rect m3 [expr {$trunk($key) - 40}] [expr {[tcl::mathfunc::min {*}$ys] - 100}] \
         [expr {$trunk($key) + 40}] [expr {[tcl::mathfunc::max {*}$ys] + 100}]
+}
+foreach net [array names jumper] {
+    set y $jumper($net)
+    foreach b {dac core} {
+        set x $trunk($b,$net)
+        box values [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+        sky130::via3_draw
+    }
+    rect m4 [expr {$trunk(dac,$net) - 33}] [expr {$y - 33}] [expr {$trunk(core,$net) + 33}] [expr {$y + 33}]
 }
 
 # PORTS
