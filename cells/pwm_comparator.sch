@@ -379,11 +379,13 @@ N 3900 230 4140 230 {lab=vss}
 N 4140 230 4380 230 {lab=vss}
 N 4380 230 4620 230 {lab=vss}
 C {devices/lab_pin.sym} 3660 230 0 0 {name=l76 lab=vss}
-T {TRIM DAC, 57 NA UNITS OF W 1 L 8, CODE 64 IS ZERO} -60 560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 970 0 0 {name=MDR L=8 W=44 nf=44 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {TRIM DAC, 60 NA UNITS OF W 1 L 8, CODE 64 IS ZERO} -60 560 0 0 0.3 0.3 {}
+T {Every unit is its own W 1 instance, as drawn. The kit models a W 64 nf 64 device} -60 600 0 0 0.2 0.2 {}
+T {as one wide device, with up to 1.7 times the current of 64 single units.} -60 615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 970 0 0 {name=MDR[41:0] L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l77 lab=vss}
-T {reference diode, 44 units} 40 1010 0 0 0.2 0.2 {}
-T {centre the step over corners} 40 1025 0 0 0.2 0.2 {}
+T {reference diode, 42 units,} 40 1010 0 0 0.2 0.2 {}
+T {centres the step over corners} 40 1025 0 0 0.2 0.2 {}
 N 20 860 20 900 {lab=ndac}
 N 20 900 20 940 {lab=ndac}
 N 20 900 -40 900 {lab=ndac}
@@ -434,7 +436,7 @@ N 580 830 580 890 {lab=x1}
 N 760 830 760 890 {lab=x1}
 N 580 890 670 890 {lab=x1}
 N 670 890 760 890 {lab=x1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 650 970 0 0 {name=MD1 L=8 W=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 650 970 0 0 {name=MD1[1:0] L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 670 970 0 1 {name=l89 lab=vss}
 T {bit 1 sink, 2 units} 690 1010 0 0 0.2 0.2 {}
 N 670 940 670 890 {lab=x1}
@@ -459,7 +461,7 @@ N 940 830 940 890 {lab=x2}
 N 1120 830 1120 890 {lab=x2}
 N 940 890 1030 890 {lab=x2}
 N 1030 890 1120 890 {lab=x2}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1010 970 0 0 {name=MD2 L=8 W=4 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1010 970 0 0 {name=MD2[3:0] L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1030 970 0 1 {name=l95 lab=vss}
 T {bit 2 sink, 4 units} 1050 1010 0 0 0.2 0.2 {}
 N 1030 940 1030 890 {lab=x2}
@@ -484,7 +486,7 @@ N 1300 830 1300 890 {lab=x3}
 N 1480 830 1480 890 {lab=x3}
 N 1300 890 1390 890 {lab=x3}
 N 1390 890 1480 890 {lab=x3}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1370 970 0 0 {name=MD3 L=8 W=8 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1370 970 0 0 {name=MD3[7:0] L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1390 970 0 1 {name=l101 lab=vss}
 T {bit 3 sink, 8 units} 1410 1010 0 0 0.2 0.2 {}
 N 1390 940 1390 890 {lab=x3}
@@ -509,7 +511,7 @@ N 1660 830 1660 890 {lab=x4}
 N 1840 830 1840 890 {lab=x4}
 N 1660 890 1750 890 {lab=x4}
 N 1750 890 1840 890 {lab=x4}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1730 970 0 0 {name=MD4 L=8 W=16 nf=16 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1730 970 0 0 {name=MD4[15:0] L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1750 970 0 1 {name=l107 lab=vss}
 T {bit 4 sink, 16 units} 1770 1010 0 0 0.2 0.2 {}
 N 1750 940 1750 890 {lab=x4}
@@ -534,7 +536,7 @@ N 2020 830 2020 890 {lab=x5}
 N 2200 830 2200 890 {lab=x5}
 N 2020 890 2110 890 {lab=x5}
 N 2110 890 2200 890 {lab=x5}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2090 970 0 0 {name=MD5 L=8 W=32 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2090 970 0 0 {name=MD5[31:0] L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2110 970 0 1 {name=l113 lab=vss}
 T {bit 5 sink, 32 units} 2130 1010 0 0 0.2 0.2 {}
 N 2110 940 2110 890 {lab=x5}
@@ -559,7 +561,7 @@ N 2380 830 2380 890 {lab=x6}
 N 2560 830 2560 890 {lab=x6}
 N 2380 890 2470 890 {lab=x6}
 N 2470 890 2560 890 {lab=x6}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2450 970 0 0 {name=MD6 L=8 W=64 nf=64 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2450 970 0 0 {name=MD6[63:0] L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2470 970 0 1 {name=l119 lab=vss}
 T {bit 6 sink, 64 units} 2490 1010 0 0 0.2 0.2 {}
 N 2470 940 2470 890 {lab=x6}
@@ -608,7 +610,7 @@ T {hysteresis enable} 3200 1010 0 0 0.2 0.2 {}
 N 3180 940 3180 890 {lab=hy}
 N 3140 970 3110 970 {lab=hyst_en}
 C {devices/lab_pin.sym} 3110 970 0 0 {name=l130 lab=hyst_en}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3160 1130 0 0 {name=MHS L=8 W=15 nf=15 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3160 1130 0 0 {name=MHS[14:0] L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 3180 1130 0 1 {name=l131 lab=vss}
 T {hysteresis sink, 15 units} 3200 1170 0 0 0.2 0.2 {}
 T {for 10 to 20 mV} 3200 1185 0 0 0.2 0.2 {}

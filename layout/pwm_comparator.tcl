@@ -147,9 +147,9 @@ proc unit {net} {
 }
 
 # Trim DAC units, one centroid for every binary group and the reference: 0-6 bits,
-# r reference diode, s hysteresis sink, h the dn2 unit that centres code 64
+# r reference diode, s hysteresis sink, h the dn2 unit that centres code 64, d dummy
 set dac {
-    65r6r65r665r665r6
+    65r6d65r665r665r6
     6r56s46r65r6s65r6
     6r546sr656r4s65r6
     6r546sr65r6r465r6
@@ -159,9 +159,9 @@ set dac {
     6r564r6r56rs645r6
     6r56s4r656rs645r6
     6r56s6r56r64s65r6
-    6r566r566r56r6r56
+    6r566r566r56d6r56
 }
-array set unitnet {0 x0 1 x1 2 x2 3 x3 4 x4 5 x5 6 x6 r ndac s hx h xh}
+array set unitnet {0 x0 1 x1 2 x2 3 x3 4 x4 5 x5 6 x6 r ndac s hx h xh d vss}
 
 set rows {}
 set ring {}
