@@ -1,14 +1,13 @@
-# Rows of kit devices, each with its straps in the channels above and below, joined by a trunk column on the right.
-
+# UNITS AND RULES
 # Coordinates are Magic internal units of 5 nm.
 units internal
 snap internal
 drc off
-set top pwm_comparator
-
-# Cells left by an earlier run would be loaded instead of drawn.
-foreach f [glob -nocomplain cmp_*.mag $top.mag] {file delete $f}
+set top cmp_rows
 proc u {um} {expr {int(round($um * 200.0))}}
+
+# Delete the cells of an earlier run, which Magic would load instead of drawing them anew.
+foreach f [glob -nocomplain cmp_*.mag pwm_comparator.mag] {file delete $f}
 
 set PITCH [u 0.6]    ;# m2 track pitch
 set TRACK [u 0.3]    ;# m2 track width
@@ -62,7 +61,7 @@ proc magrects {name} {
     return $rects
 }
 
-# Record the outline, the S/D columns (x, top of m1) and the gate contacts of a cell
+# Outline, S/D columns and gate contacts of a cell
 proc learn {name} {
     set rects [magrects $name]
     set xl 1e9; set yl 1e9; set xh -1e9; set yh -1e9
@@ -75,7 +74,7 @@ proc learn {name} {
         }
     }
     set columns {}
-    foreach layer {mvndiffc mvpdiffc ndiffc pdiffc mvpsubdiffcont mvnsubdiffcont psubdiffcont nsubdiffcont} {
+    foreach layer {mvndiffc mvpdiffc ndiffc pdiffc mvnsubdiffcont nsubdiffcont} {
         if {![dict exists $rects $layer]} continue
         foreach r [dict get $rects $layer] {
             lassign $r x1 y1 x2 y2
@@ -113,23 +112,17 @@ proc device {type w l nf} {
     return $name
 }
 
-# The kit's tap procedures paint into the box; mcon and m1 go on top.
+# N-well taps, 5 V (mvn) or 1.8 V (lvn)
 proc tap {type} {
     set name cmp_tap_$type
     if {[info exists ::cell($name)]} {return $name}
     load $name -silent
     box values -17 0 17 200
-    switch $type {
-        mvp {sky130::mvsubconn_draw}
-        lvp {sky130::subconn_draw}
-        mvn - lvn {
-            paint [expr {$type eq "mvn" ? "mvnsc" : "nsc"}]
-            box values -17 -16 17 216
-            paint li
-            box values -41 -24 41 224
-            paint [expr {$type eq "mvn" ? "mvnsd" : "nsd"}]
-        }
-    }
+    paint [expr {$type eq "mvn" ? "mvnsc" : "nsc"}]
+    box values -17 -16 17 216
+    paint li
+    box values -41 -24 41 224
+    paint [expr {$type eq "mvn" ? "mvnsd" : "nsd"}]
     box values -17 0 17 200
     sky130::mcon_draw vert
     save $name
@@ -139,8 +132,10 @@ proc tap {type} {
 }
 
 # ROWS
-# Each row is a block (dac or core), the type of tap strip above it, and its items:
-# dev TYPE W L NF GATE {S/D nets from left}, W per finger; tap TYPE NET; gap UM
+# A row is its block (dac or core), the tap strip above it and its items, W per finger:
+#   dev TYPE W L NF GATE {S/D nets from the left}
+#   tap TYPE NET
+#   gap UM
 proc unit {net} {
     if {$net eq "vss"} {return {dev n5 1 8 1 vss {vss vss}}}
     return [list dev n5 1 8 1 ndac [list $net vss]]
@@ -224,9 +219,9 @@ lappend rows {core mvp {
     {dev n5 1 0.5 1 o5b {l1 vss}}
 }}
 
-# 1.8 V NMOS: bit complements and output buffer
-# The kit alternates the gate contacts of short multi-finger devices, so the
-# two 0.5 um fingers of the output NMOS are drawn as two devices.
+# 1.8 V NMOS, bit complements and output buffer
+# The two 0.5 um fingers of the output NMOS are two devices, because the kit
+# alternates the gate contacts of short multi-finger devices.
 set row {}
 for {set k 0} {$k < 7} {incr k} {lappend row [list dev n18 0.42 0.15 1 trim$k [list t${k}b vss]]}
 lappend row {dev n18 0.5 0.15 1 l1 {l2 vss}} {dev n18 0.5 0.15 1 l2 {out vss}} {dev n18 0.5 0.15 1 l2 {vss out}}
@@ -241,7 +236,7 @@ lappend rows [list core "" $row]
 # PLACEMENT
 load $top
 
-# Items left to right from x = 0; the dac block is moved left of its trunks later
+# Items from x = 0 rightwards, shifted into place further down
 set nrows [llength $rows]
 for {set r 0} {$r < $nrows} {incr r} {
     lassign [lindex $rows $r] block($r) strip($r) row
@@ -285,9 +280,9 @@ for {set r 0} {$r < $nrows} {incr r} {
     set gatenets($r) $gn
 }
 
-# Channels: below each row the gate tracks of that row, above it its tap strip and the S/D tracks.
-# Every DAC channel has room for the most tracks any DAC row needs, so that the rows are
-# evenly spaced and the centroids hold in y too.
+# Gate tracks below each row, its tap strip and S/D tracks above it
+# Every DAC channel has room for the most tracks that any DAC row needs. The rows are
+# then evenly spaced, and the centroids hold in y as well.
 array set slots {dac,g 2 dac,sd 7 core,g 0 core,sd 0}
 foreach b {dac core} {
     set y 0
@@ -316,8 +311,9 @@ foreach b {dac core} {
     }
 }
 
-# Trunks of the dac block stand in a column right of it, for nets with more than one
-# track or in the core too. Those in both blocks are joined in m4 near the bottom.
+# DAC TRUNKS
+# A column right of the DAC takes each net with more than one track or with pins in the
+# core too. A net in both blocks has an m4 jumper to its core trunk near the bottom.
 set x [u 1.5]
 set y [u 2]
 foreach key [lsort [array names tracks dac,*]] {
@@ -394,7 +390,7 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
     if {[llength $seg]} {lappend segments $seg}
 
-    # Tap strip above the row, so that no device is far from a tap, tied at both ends
+    # Tap strip above the row, tied at both ends, keeps every diffusion within 15 um of a tap
     set x1 [expr {$shift($r) - [u 1]}]
     set x2 [expr {$shift($r) + $roww($r) + [u 1]}]
     if {$strip($r) ne ""} {
@@ -513,6 +509,10 @@ foreach net {vdd5 vdd18 vss inp inm out ib hyst_en trim6 trim5 trim4 trim3 trim2
     port make $index
 }
 
-save $top
-gds write $top
+# OUTPUT
+# Written flat, so that the thick-oxide marker is derived in one piece and no parent
+# and child cell disagree on it.
+flatten pwm_comparator
+load pwm_comparator
+gds write pwm_comparator
 quit -noprompt
