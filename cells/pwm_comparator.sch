@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 420 80 0 0 {name=l8 lab=ndac}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 220 0 0 {name=MNB L=1 W=1.0 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 220 0 1 {name=l9 lab=vss}
 T {NMOS bias diode,} 640 260 0 0 0.2 0.2 {}
-T {W 1 for VGS headroom} 640 275 0 0 0.2 0.2 {}
+T {1:1 with MTN, 10 uA} 640 275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 220 0 0 {name=MTN L=1 W=1.0 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l10 lab=vss}
 T {NMOS pair tail, 1:1,} 840 260 0 0 0.2 0.2 {}
@@ -172,20 +172,21 @@ T {LOADS AND SUMMING} 2040 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 0 0 0 {name=MLD1 L=1 W=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l36 lab=vdd5}
 T {dn1 load diode,} 2140 40 0 0 0.2 0.2 {}
-T {sets the trim step} 2140 55 0 0 0.2 0.2 {}
+T {1:1 with MLM1} 2140 55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 0 0 0 {name=MLM1 L=1 W=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 0 0 1 {name=l37 lab=vdd5}
 T {folds dn1 into a, 1:1} 2340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 0 0 1 {name=MLM2 L=1 W=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l38 lab=vdd5}
-T {folds dn2 into b, 1:1} 2492 40 0 0 0.2 0.2 {}
+T {folds dn2 into b, 1:1} 2660 40 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2900 0 0 1 {name=MLD2 L=1 W=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2880 0 0 0 {name=l39 lab=vdd5}
-T {dn2 load diode,} 2716 40 0 0 0.2 0.2 {}
-T {sets the trim step} 2716 55 0 0 0.2 0.2 {}
+T {dn2 load diode,} 2860 40 0 1 0.2 0.2 {}
+T {1:1 with MLM2} 2860 55 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 0 0 0 {name=MPC L=1 W=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 0 0 1 {name=l40 lab=vdd5}
-T {diode c} 3140 40 0 0 0.2 0.2 {}
+T {diode c,} 3140 40 0 0 0.2 0.2 {}
+T {half of MOP} 3140 55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 0 0 0 {name=MOP L=1 W=8 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 0 0 1 {name=l41 lab=vdd5}
 T {output source,} 3340 40 0 0 0.2 0.2 {}
@@ -220,10 +221,12 @@ N 2940 60 2940 -45 {lab=dn2}
 C {devices/lab_pin.sym} 2940 60 0 1 {name=l44 lab=dn2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 220 0 0 {name=MSA L=1 W=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 220 0 1 {name=l45 lab=vss}
-T {summing diode a} 2340 260 0 0 0.2 0.2 {}
+T {summing diode a,} 2340 260 0 0 0.2 0.2 {}
+T {1:1 with MSC} 2340 275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 220 0 1 {name=MSB L=1 W=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2680 220 0 0 {name=l46 lab=vss}
-T {summing diode b} 2540 260 0 0 0.2 0.2 {}
+T {summing diode b,} 2660 260 0 1 0.2 0.2 {}
+T {half of MON} 2660 275 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 220 0 0 {name=MSC L=1 W=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 220 0 1 {name=l47 lab=vss}
 T {copies a to c, 1:1} 3140 260 0 0 0.2 0.2 {}
@@ -333,10 +336,12 @@ N 4140 -30 4140 -60 {lab=vdd18}
 N 4140 190 4140 230 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4360 0 0 0 {name=MO1P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4380 0 0 1 {name=l66 lab=vdd18}
-T {1.8 V buffer} 4400 40 0 0 0.2 0.2 {}
+T {1.8 V buffer,} 4400 40 0 0 0.2 0.2 {}
+T {W 1 against 0.5} 4400 55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4360 160 0 0 {name=MO1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4380 160 0 1 {name=l67 lab=vss}
-T {1.8 V buffer} 4400 200 0 0 0.2 0.2 {}
+T {1.8 V buffer,} 4400 200 0 0 0.2 0.2 {}
+T {W 0.5 against 1} 4400 215 0 0 0.2 0.2 {}
 N 4340 0 4320 0 {lab=l1}
 N 4320 0 4320 80 {lab=l1}
 N 4320 80 4320 160 {lab=l1}
@@ -588,12 +593,12 @@ N 2800 1000 2800 1080 {lab=vss}
 T {HYSTERESIS} 3020 560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3080 800 0 0 {name=MH1 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 3100 800 0 1 {name=l125 lab=vss}
-T {to dn1 while} 3120 840 0 0 0.2 0.2 {}
-T {out is high} 3120 855 0 0 0.2 0.2 {}
+T {to dn1 while out is high,} 3120 840 0 0 0.2 0.2 {}
+T {minimum 5 V switch} 3120 855 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3240 800 0 0 {name=MH2 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 3260 800 0 1 {name=l126 lab=vss}
-T {to dn2 while} 3280 840 0 0 0.2 0.2 {}
-T {out is low} 3280 855 0 0 0.2 0.2 {}
+T {to dn2 while out is low,} 3280 840 0 0 0.2 0.2 {}
+T {minimum 5 V switch} 3280 855 0 0 0.2 0.2 {}
 N 3100 770 3100 700 {lab=dn1}
 N 3260 770 3260 730 {lab=dn2}
 N 3060 800 3030 800 {lab=o5bb}
@@ -606,7 +611,8 @@ N 3100 890 3180 890 {lab=hy}
 N 3180 890 3260 890 {lab=hy}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3160 970 0 0 {name=MHE L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 3180 970 0 1 {name=l129 lab=vss}
-T {hysteresis enable} 3200 1010 0 0 0.2 0.2 {}
+T {hysteresis enable,} 3200 1010 0 0 0.2 0.2 {}
+T {minimum 5 V switch} 3200 1025 0 0 0.2 0.2 {}
 N 3180 940 3180 890 {lab=hy}
 N 3140 970 3110 970 {lab=hyst_en}
 C {devices/lab_pin.sym} 3110 970 0 0 {name=l130 lab=hyst_en}
