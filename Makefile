@@ -46,6 +46,18 @@ build/layout/%.gds: layout/%.tcl | build/layout
 build/layout:
 	mkdir -p $@
 
+# SIMULATED NETLISTS OF THE DRAWN CELLS
+# Magic's extraction through signoff, with exactly parallel transistors merged,
+# so that the DAC's unit sources cost one device a bit in every channel run.
+build/pex/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.toml tools/merge_parallel.tcl | build/pex
+	signoff extract layout/extract.toml $* --to build/pex/magic >build/pex/$*.log 2>&1 || { cat build/pex/$*.log; exit 1; }
+	tclsh tools/merge_parallel.tcl build/pex/magic/$*.spice $@
+
+build/pex:
+	mkdir -p $@
+
+all: $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/*.tcl))
+
 all: layout
 
 # BENCHES
@@ -57,7 +69,7 @@ test:
 	tclsh tests/run.tcl
 
 clean:
-	rm -rf build/xschem build/cosim build/tests build/layout
+	rm -rf build/xschem build/cosim build/tests build/layout build/pex
 
 # RECORDED RUNS OUTSIDE CI
 .PHONY: inrush vdd18-late reset-run input-vcvs input-direct input-arrangement

@@ -82,6 +82,61 @@ foreach deck [lsort [glob -nocomplain -directory [file join $root tests cases] *
         puts "FAIL  [file tail $deck]: $why"
     }
 }
+# NETLIST MERGE
+# A case is an extracted netlist with its answer in comment lines:
+#   * expect: devices N        N transistor lines are written
+#   * expect: line REGEXP      some written line matches
+#   * expect: fail             the merge must exit non-zero
+proc merge_case {root work netlist} {
+    set text [read [set handle [open $netlist]]]
+    close $handle
+    set expects {}
+    foreach line [split $text \n] {
+        if {[regexp {^\*\s*expect:\s*(.*)$} $line -> rule]} { lappend expects [string trim $rule] }
+    }
+    if {[llength $expects] == 0} { return [list 0 "no expect line"] }
+    set merged [file join $work [file rootname [file tail $netlist]].merged.spice]
+    file delete $merged
+    set status [catch {exec tclsh [file join $root tools merge_parallel.tcl] $netlist $merged 2>@1} output]
+    if {$expects eq "fail"} {
+        if {$status == 0} { return [list 0 "expected a failure, the merge wrote $merged"] }
+        return [list 1 ""]
+    }
+    if {$status != 0} { return [list 0 "merge failed: $output"] }
+    set written [split [read [set handle [open $merged]]] \n]
+    close $handle
+    set devices [llength [lsearch -all -regexp $written {^[Xx]\S*\s.*fet}]]
+    foreach rule $expects {
+        if {[regexp {^devices\s+(\d+)$} $rule -> count]} {
+            if {$devices != $count} { return [list 0 "$devices devices written, expected $count"] }
+        } elseif {[regexp {^line\s+(.+)$} $rule -> pattern]} {
+            if {[lsearch -regexp $written $pattern] < 0} { return [list 0 "no line matches '$pattern'"] }
+        } else {
+            return [list 0 "unreadable expect line '$rule'"]
+        }
+    }
+    return [list 1 ""]
+}
+
+foreach netlist [lsort [glob -nocomplain -directory [file join $root tests cases] merge_*.spice]] {
+    lassign [merge_case $root $work $netlist] ok why
+    if {$ok} {
+        incr passed
+        puts "pass  [file tail $netlist]"
+    } else {
+        incr failed
+        puts "FAIL  [file tail $netlist]: $why"
+    }
+}
+set missing [file join $work no_such_netlist.spice]
+if {[catch {exec tclsh [file join $root tools merge_parallel.tcl] $missing [file join $work missing.out] 2>@1}]} {
+    incr passed
+    puts "pass  merge of a missing netlist fails"
+} else {
+    incr failed
+    puts "FAIL  merge of a missing netlist wrote a netlist"
+}
+
 if {$passed + $failed == 0} {
     puts "no test decks found"
     exit 1

@@ -1,0 +1,7 @@
+* units of another length or another gate stay apart
+* expect: devices 3
+.subckt cell out in other vss
+X1 out in vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=8
+X2 out in vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=4
+X3 out other vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=8
+.ends cell
