@@ -103,3 +103,23 @@ The first channel ran 60 us in 200 to 240 s with its inputs driven directly, and
 ## CI time
 
 The first full CI run on this 8-core machine took 1966 s of wall time and 144 CPU minutes for all benches at all corners, three mismatch samples of the channel at each corner and the tests. About 20 minutes of the wall time was ocp_block at ss_hot under gear. With ocp_block on trap the next run took 1686 s and 151 CPU minutes, with ocp_block at ss_hot the last run to finish at about 13 minutes. The limit is 200 CPU minutes, so a 2-core machine would need about 75 minutes. After the ocp bench gained its slow ramp, CI took 1496 s and 128 CPU minutes, with the power bench at tt running at 1.7 s per simulated us (8.97 iterations per point), the channel bench at 1.1 to 1.2 (7.0 to 7.1), and ocp_block at ss_hot the last run, at 11 minutes.
+
+## Trim step over the limit at ss_hot
+
+Once pwm_comparator was redrawn for layout, its trim step was 1.30 mV at ss_hot against 1.25 mV (comparator bench, schematic), and the first layout gave 1.24 mV extracted.
+
+- Cause: each DAC sink was one kit instance with nf equal to its number of units. The kit models a W 64 nf 64 device as one wide device, with 1.3 to 1.7 times the current of 64 single W 1 units (ss, -40 C, VGS 0.9 to 1.2 V). The bits were neither binary nor what is drawn.
+- Fix: one W 1, L 8 instance for every unit, as drawn, and 42 reference units in place of 40. The step is 0.816 to 1.175 mV extracted (0.819 to 1.188 mV on the schematic) over the four corners.
+- The separate units made a power run at tt take 13.6 minutes against 8.5. The netlist that the benches simulate now merges exactly parallel transistors of the extraction into one instance with m and mult (tools/merge_parallel.tcl, with its tests). The kit scales each instance's mismatch by 1/sqrt(mult), so a merged group keeps the spread of its units' sum. The comparator bench at tt gave a step of 0.978 mV, 13.97 mV of hysteresis and a delay of 19.58 ns with the merged netlist, the same as with Magic's.
+
+## Comparator delay after the first extraction
+
+The first pwm_comparator layout gave a delay of 49.8 ns at tt and 61.1 ns at ss_hot (comparator bench, extracted), against 50 ns.
+
+- Cause: one trunk column carried every core net, which put 44 to 55 fF on a, b and o5.
+- Fix: each core trunk stands among its own net's pins and the rows were reordered, which gives 17 to 23 fF on those nets and 19.6 ns at tt and 23.7 ns at ss_hot.
+
+## Layout checks of pwm_comparator
+
+- KLayout's hvi.2a: the tap cells at the ends of the tap strips sat 0.38 um from the strips' thick-oxide marker. They were dropped and the strips tied at both ends.
+- LVS found a floating gate: the kit's generator alternates the gate contacts of short multi-finger 1.8 V devices, which left one gate of MO2N open. MO2N is drawn as two devices.
