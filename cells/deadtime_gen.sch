@@ -46,27 +46,27 @@ C {devices/lab_pin.sym} 1680 100 0 1 {name=l22 lab=pwm_low}
 C {devices/lab_pin.sym} 1720 130 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1720 100 0 0 {name=l24 lab=vss}
 T {Ron 3 kohm, small against R} 1740 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 300 0 0 {name=R_hs L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 300 0 0 {name=R_hs L=111 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 270 0 0 {name=l25 lab=hs_charge}
 C {devices/lab_pin.sym} 200 330 0 0 {name=l26 lab=hs_ramp}
 C {devices/lab_pin.sym} 180 300 0 1 {name=l27 lab=vss}
-T {delay R, res_high_po for RC spread 0.74 to 1.35} 240 340 0 0 0.2 0.2 {}
+T {delay R, RC spread 0.74 to 1.35, 8 um short of R_ls to even out the later HS turn-on of the driver} 240 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=C_hs W=9 L=9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 270 0 0 {name=l28 lab=hs_ramp}
 C {devices/lab_pin.sym} 500 330 0 0 {name=l29 lab=vss}
-T {delay C, RC about 15 ns} 540 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MP_hs_sense L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {delay C, 170 fF} 540 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MP_hs_sense L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l30 lab=hs_sense}
 C {devices/lab_pin.sym} 780 300 0 1 {name=l31 lab=hs_ramp}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l32 lab=vdd18}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l33 lab=vdd18}
-T {threshold near VDD18/2} 840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MN_hs_sense L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {long channel, trip 0.45 to 0.52 of VDD18 over corners} 840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MN_hs_sense L=1 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 270 0 0 {name=l34 lab=hs_sense}
 C {devices/lab_pin.sym} 1080 300 0 1 {name=l35 lab=hs_ramp}
 C {devices/lab_pin.sym} 1120 330 0 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 1120 300 0 0 {name=l37 lab=vss}
-T {threshold near VDD18/2} 1140 340 0 0 0.2 0.2 {}
+T {long channel, trip 0.45 to 0.52 of VDD18 over corners} 1140 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=MP_hs_ready L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 330 0 0 {name=l38 lab=hs_ready}
 C {devices/lab_pin.sym} 1380 300 0 1 {name=l39 lab=hs_sense}
@@ -163,27 +163,27 @@ C {devices/lab_pin.sym} 1080 900 0 1 {name=l95 lab=pwm_high}
 C {devices/lab_pin.sym} 1120 930 0 0 {name=l96 lab=vss}
 C {devices/lab_pin.sym} 1120 900 0 0 {name=l97 lab=vss}
 T {Ron 3 kohm, small against R} 1140 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 900 0 0 {name=R_ls L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 900 0 0 {name=R_ls L=119 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 870 0 0 {name=l98 lab=ls_charge}
 C {devices/lab_pin.sym} 1400 930 0 0 {name=l99 lab=ls_ramp}
 C {devices/lab_pin.sym} 1380 900 0 1 {name=l100 lab=vss}
-T {delay R, res_high_po for RC spread 0.74 to 1.35} 1440 940 0 0 0.2 0.2 {}
+T {delay R, RC spread 0.74 to 1.35, RC about 19 ns} 1440 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 900 0 0 {name=C_ls W=9 L=9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 870 0 0 {name=l101 lab=ls_ramp}
 C {devices/lab_pin.sym} 1700 930 0 0 {name=l102 lab=vss}
-T {delay C, RC about 15 ns} 1740 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=MP_ls_sense L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {delay C, 170 fF} 1740 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=MP_ls_sense L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1130 0 0 {name=l103 lab=ls_sense}
 C {devices/lab_pin.sym} 180 1100 0 1 {name=l104 lab=ls_ramp}
 C {devices/lab_pin.sym} 220 1070 0 0 {name=l105 lab=vdd18}
 C {devices/lab_pin.sym} 220 1100 0 0 {name=l106 lab=vdd18}
-T {threshold near VDD18/2} 240 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1100 0 0 {name=MN_ls_sense L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {long channel, trip 0.45 to 0.52 of VDD18 over corners} 240 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1100 0 0 {name=MN_ls_sense L=1 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1070 0 0 {name=l107 lab=ls_sense}
 C {devices/lab_pin.sym} 480 1100 0 1 {name=l108 lab=ls_ramp}
 C {devices/lab_pin.sym} 520 1130 0 0 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 520 1100 0 0 {name=l110 lab=vss}
-T {threshold near VDD18/2} 540 1140 0 0 0.2 0.2 {}
+T {long channel, trip 0.45 to 0.52 of VDD18 over corners} 540 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=MP_ls_ready L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1130 0 0 {name=l111 lab=ls_ready}
 C {devices/lab_pin.sym} 780 1100 0 1 {name=l112 lab=ls_sense}
