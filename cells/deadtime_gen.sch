@@ -88,7 +88,7 @@ N 920 60 920 120 {lab=}
 N 920 120 940 120 {lab=}
 C {devices/lab_pin.sym} 860 60 0 1 {name=l6 lab=pwm_low}
 N 860 60 920 60 {lab=}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1120 90 0 0 {name=R_hs L=111 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1120 90 0 0 {name=R_hs L=108 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {8 um short of R_ls,
 the HS driver turns
 on 0.8 ns later} 1230 65 0 0 0.2 0.2 {}
@@ -183,7 +183,7 @@ N 920 540 920 600 {lab=}
 N 920 600 940 600 {lab=}
 C {devices/lab_pin.sym} 860 540 0 1 {name=l13 lab=pwm_high}
 N 860 540 920 540 {lab=}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1120 570 0 0 {name=R_ls L=119 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1120 570 0 0 {name=R_ls L=116 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {res_high_po for an RC
 spread of 0.74 to 1.35,
 RC about 19 ns} 1230 545 0 0 0.2 0.2 {}
