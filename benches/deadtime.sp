@@ -15,6 +15,14 @@ rpwm_a pwm_a_src pwm_a 1k
 rpwm_b pwm_b_src pwm_b 1k
 ren en_src en 1k
 
+* OUTPUT STAGE NETLISTS
+* signoff uses its own copies of the cells that a configuration lists, so these
+* serve only where deadtime_gen is judged alone.
+.include $ROOT/build/xschem/level_shifter.spice
+.include $ROOT/build/xschem/gate_driver_hs.spice
+.include $ROOT/build/xschem/gate_driver_ls.spice
+.include $ROOT/build/xschem/half_bridge.spice
+
 * SIDE A
 xdt_a vdd18 vss pwm_a en hs_on_a ls_on_a deadtime_gen
 xls_hs_a vdd5 vdd18 vss hs_on_a hs_hv_a hs_hvb_a level_shifter
