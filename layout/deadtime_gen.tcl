@@ -122,7 +122,7 @@ proc device {type w l nf} {
     return $name
 }
 
-# Snake of eight segments; Magic extracts a length 3.25 um short of eight segments.
+# Snake of eight segments. Magic extracts a length 3.25 um short of eight segments.
 # A segment off the 10 nm grid comes out with a wrong bend, so it is rounded to 10 nm.
 proc snake {side} {
     set name dtg_r_$side
@@ -174,7 +174,7 @@ proc extent {name layer} {
 # ROWS
 # Items left to right: TYPE W L NF GATE {S/D nets from the left}, W per finger.
 # The NMOS and PMOS of a stage sit side by side, so no NMOS stub shares x with a PMOS stub.
-# 1.8 V NMOS fingers of 0.15 um are separate devices: the kit alternates their gate contacts.
+# 1.8 V NMOS fingers of 0.15 um are drawn as separate devices, because the kit alternates their gate contacts.
 proc inverter {in out wp lp fingers ln} {
     set items {}
     if {$ln > 0.15} {
@@ -349,7 +349,7 @@ foreach kind {dummy snake snake dummy} side {hs hs ls ls} center [list $ybar \
     }
 }
 
-# Ends of each snake: the lower one is the charge node, the upper one the ramp
+# Snake ends, the lower one to the charge node and the upper one to the ramp
 foreach side {hs ls} {
     foreach c [lsort -integer -index 1 $contacts(snake,$side)] net [list ${side}_charge ${side}_ramp] {
         lassign $c x1 y1 x2 y2
@@ -437,12 +437,14 @@ foreach role {ls hs} y [list [expr {$mimtop + [u 0.8]}] [expr {$mimtop + [u 2.0]
     lappend ends($net) $y
 }
 
-# Trunks in m3; a stack at a snake end must not land on the track of a trunk further right
+# Trunks in m3
 foreach net $trunks {
     set ys $ends($net)
     rect m3 [expr {$trunk($net) - 40}] [expr {[tcl::mathfunc::min {*}$ys] - 60}] \
         [expr {$trunk($net) + 40}] [expr {[tcl::mathfunc::max {*}$ys] + 60}]
 }
+
+# A stack at a snake end must not land on the track of a trunk further right.
 foreach stack $stacks {
     lassign $stack net y
     foreach other $trunks {
