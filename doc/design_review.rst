@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - A gate-delay dead time moves 0.68 to 2.05 times over corners and reaches 28 ns at ss.
      - Serious
      - Delay from a res_high_po resistor and MIM capacitor, switch counted off below 0.7 V.
-     - dead_time row at every corner. The planted layout fault is not built yet.
+     - dead_time row at every corner on the extracted deadtime_gen, the planted layout fault (capacitor plates on the charge trunks, caught by LVS) and the planted circuit fault (LS driver pull-downs a tenth of their width, caught by the dead_time row).
    * - 3
      - One iocp pin into two diode inputs halves the reference, so the trip falls to 0.65 A and the power bench ends in Fault.
      - Serious
@@ -115,13 +115,13 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 21
      - Dead time at ff_cold is 9.25 ns against a floor of 8 ns.
      - Moderate
-     - Open. The delay is to be centred before deadtime_gen is drawn.
-     - dead_time row at every corner (9.27 to 21.6 ns now).
+     - The sense inverters have long channels, so their trip point moves less over corners, and the HS delay resistor is 8 um shorter than the LS one to even out the HS driver's later turn-on. The resistors were set on the extracted layout (116 and 108 um). The corner spread fell from 2.33 to 2.0.
+     - dead_time row at every corner on the extracted deadtime_gen, in signoff/denbtl.toml and in deadtime_gen's own configuration: 10.99 ns at ff_cold to 22.05 ns at ss_cold before this CI run.
    * - 22
      - Leaf schematics are grids of labelled devices.
      - Moderate
-     - Open for pwm_comparator and deadtime_gen, to be redrawn before layout.
-     - Reading the sheets.
+     - pwm_comparator and deadtime_gen are redrawn with wires inside each functional group, net labels only between groups and for ports, and the reason for each size beside its device. The other leaves are unchanged.
+     - Reading the sheets of cells/pwm_comparator.sch and cells/deadtime_gen.sch, and LVS of both layouts against them.
    * - 23
      - The channel's run time changed tenfold with the way the input common mode was driven.
      - Serious
