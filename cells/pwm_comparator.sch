@@ -384,10 +384,10 @@ N 3900 230 4140 230 {lab=vss}
 N 4140 230 4380 230 {lab=vss}
 N 4380 230 4620 230 {lab=vss}
 C {devices/lab_pin.sym} 3660 230 0 0 {name=l76 lab=vss}
-T {TRIM DAC, 60 NA UNITS OF W 1 L 8, CODE 64 IS ZERO} -60 560 0 0 0.3 0.3 {}
-T {Every unit is its own W 1 instance, as drawn. The kit models a W 64 nf 64 device} -60 600 0 0 0.2 0.2 {}
+T {TRIM DAC, 60 NA UNITS OF W 0.5 L 16, CODE 64 IS ZERO} -60 560 0 0 0.3 0.3 {}
+T {Every unit is its own W 0.5 instance, as drawn. The kit models a W 64 nf 64 device} -60 600 0 0 0.2 0.2 {}
 T {as one wide device, with up to 1.7 times the current of 64 single units.} -60 615 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 970 0 0 {name=MDR[41:0] L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 970 0 0 {name=MDR[41:0] L=16 W=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l77 lab=vss}
 T {reference diode, 42 units,} 40 1010 0 0 0.2 0.2 {}
 T {centres the step over corners} 40 1025 0 0 0.2 0.2 {}
@@ -416,7 +416,7 @@ N 220 830 220 890 {lab=x0}
 N 400 830 400 890 {lab=x0}
 N 220 890 310 890 {lab=x0}
 N 310 890 400 890 {lab=x0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 290 970 0 0 {name=MD0 L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 290 970 0 0 {name=MD0 L=16 W=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 310 970 0 1 {name=l83 lab=vss}
 T {bit 0 sink, 1 unit} 330 1010 0 0 0.2 0.2 {}
 N 310 940 310 890 {lab=x0}
@@ -441,7 +441,7 @@ N 580 830 580 890 {lab=x1}
 N 760 830 760 890 {lab=x1}
 N 580 890 670 890 {lab=x1}
 N 670 890 760 890 {lab=x1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 650 970 0 0 {name=MD1[1:0] L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 650 970 0 0 {name=MD1[1:0] L=16 W=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 670 970 0 1 {name=l89 lab=vss}
 T {bit 1 sink, 2 units} 690 1010 0 0 0.2 0.2 {}
 N 670 940 670 890 {lab=x1}
@@ -466,7 +466,7 @@ N 940 830 940 890 {lab=x2}
 N 1120 830 1120 890 {lab=x2}
 N 940 890 1030 890 {lab=x2}
 N 1030 890 1120 890 {lab=x2}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1010 970 0 0 {name=MD2[3:0] L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1010 970 0 0 {name=MD2[3:0] L=16 W=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1030 970 0 1 {name=l95 lab=vss}
 T {bit 2 sink, 4 units} 1050 1010 0 0 0.2 0.2 {}
 N 1030 940 1030 890 {lab=x2}
@@ -491,7 +491,7 @@ N 1300 830 1300 890 {lab=x3}
 N 1480 830 1480 890 {lab=x3}
 N 1300 890 1390 890 {lab=x3}
 N 1390 890 1480 890 {lab=x3}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1370 970 0 0 {name=MD3[7:0] L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1370 970 0 0 {name=MD3[7:0] L=16 W=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1390 970 0 1 {name=l101 lab=vss}
 T {bit 3 sink, 8 units} 1410 1010 0 0 0.2 0.2 {}
 N 1390 940 1390 890 {lab=x3}
@@ -516,7 +516,7 @@ N 1660 830 1660 890 {lab=x4}
 N 1840 830 1840 890 {lab=x4}
 N 1660 890 1750 890 {lab=x4}
 N 1750 890 1840 890 {lab=x4}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1730 970 0 0 {name=MD4[15:0] L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1730 970 0 0 {name=MD4[15:0] L=16 W=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1750 970 0 1 {name=l107 lab=vss}
 T {bit 4 sink, 16 units} 1770 1010 0 0 0.2 0.2 {}
 N 1750 940 1750 890 {lab=x4}
@@ -541,7 +541,7 @@ N 2020 830 2020 890 {lab=x5}
 N 2200 830 2200 890 {lab=x5}
 N 2020 890 2110 890 {lab=x5}
 N 2110 890 2200 890 {lab=x5}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2090 970 0 0 {name=MD5[31:0] L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2090 970 0 0 {name=MD5[31:0] L=16 W=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2110 970 0 1 {name=l113 lab=vss}
 T {bit 5 sink, 32 units} 2130 1010 0 0 0.2 0.2 {}
 N 2110 940 2110 890 {lab=x5}
@@ -566,7 +566,7 @@ N 2380 830 2380 890 {lab=x6}
 N 2560 830 2560 890 {lab=x6}
 N 2380 890 2470 890 {lab=x6}
 N 2470 890 2560 890 {lab=x6}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2450 970 0 0 {name=MD6[63:0] L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2450 970 0 0 {name=MD6[63:0] L=16 W=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2470 970 0 1 {name=l119 lab=vss}
 T {bit 6 sink, 64 units} 2490 1010 0 0 0.2 0.2 {}
 N 2470 940 2470 890 {lab=x6}
@@ -580,7 +580,7 @@ T {the bit switches} 2820 855 0 0 0.2 0.2 {}
 N 2800 770 2800 730 {lab=dn2}
 N 2760 800 2730 800 {lab=vdd18}
 C {devices/lab_pin.sym} 2730 800 0 0 {name=l122 lab=vdd18}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2780 970 0 0 {name=MDH L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2780 970 0 0 {name=MDH L=16 W=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 970 0 1 {name=l123 lab=vss}
 T {one unit on dn2} 2820 1010 0 0 0.2 0.2 {}
 T {centres code 64} 2820 1025 0 0 0.2 0.2 {}
@@ -616,7 +616,7 @@ T {minimum 5 V switch} 3200 1025 0 0 0.2 0.2 {}
 N 3180 940 3180 890 {lab=hy}
 N 3140 970 3110 970 {lab=hyst_en}
 C {devices/lab_pin.sym} 3110 970 0 0 {name=l130 lab=hyst_en}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3160 1130 0 0 {name=MHS[14:0] L=8 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3160 1130 0 0 {name=MHS[14:0] L=16 W=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 3180 1130 0 1 {name=l131 lab=vss}
 T {hysteresis sink, 15 units} 3200 1170 0 0 0.2 0.2 {}
 T {for 10 to 20 mV} 3200 1185 0 0 0.2 0.2 {}

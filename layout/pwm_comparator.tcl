@@ -137,8 +137,8 @@ proc tap {type} {
 #   tap TYPE NET
 #   gap UM
 proc unit {net} {
-    if {$net eq "vss"} {return {dev n5 1 8 1 vss {vss vss}}}
-    return [list dev n5 1 8 1 ndac [list $net vss]]
+    if {$net eq "vss"} {return {dev n5 0.5 16 1 vss {vss vss}}}
+    return [list dev n5 0.5 16 1 ndac [list $net vss]]
 }
 
 # Trim DAC units, one centroid for every binary group and the reference: 0-6 bits,
