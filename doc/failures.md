@@ -123,3 +123,16 @@ The first pwm_comparator layout gave a delay of 49.8 ns at tt and 61.1 ns at ss_
 
 - KLayout's hvi.2a: the tap cells at the ends of the tap strips sat 0.38 um from the strips' thick-oxide marker. They were dropped and the strips tied at both ends.
 - LVS found a floating gate: the kit's generator alternates the gate contacts of short multi-finger 1.8 V devices, which left one gate of MO2N open. MO2N is drawn as two devices.
+
+## Dead time close to its floor at ff_cold
+
+The dead time ran from 9.25 ns at ff_cold to 21.53 ns at ss_hot (deadtime bench, schematic), 1.25 ns above the floor of 8 ns.
+
+- Cause: the sense inverters at the RC ramps were minimum length, and their trip point moved from 0.475 of VDD18 at ff_cold to 0.554 at ss_hot, which stretched the ss_hot end by about 3.8 ns on top of the RC spread.
+- Fix: long-channel sense inverters (PMOS W 2 L 1, NMOS W 1 nf 2 L 1) hold the trip at 0.45 to 0.52 of VDD18, and the HS delay resistor is 8 um shorter than the LS one, because the HS switch turns on later through its driver. The corner spread fell from 2.33 to 2.0.
+- Removing the estimated wire loads moved ff_cold from 11.15 to 9.27 ns, because each slow sense output had carried 10 fF. The resistors were then set on the extracted layout to 116 and 108 um. The extracted deadtime_gen gives 10.99 ns at ff_cold and 22.05 ns at ss_cold, with about 3 ns of margin at each end. A configuration with four mismatch samples a corner gave 10.97 and 22.29 ns.
+
+## Layout checks of deadtime_gen
+
+- The first `signoff run signoff/deadtime_gen.toml` failed the dead_time row because the level shifters, drivers and half-bridges of the bench were listed cells with no layout. The configuration lists deadtime_gen alone, and the bench includes the other netlists, which signoff replaces with its own copies where a configuration lists them.
+- A resistor snake segment off the 10 nm grid extracted 0.6% long (116.69 um for 116). The script rounds every segment to 10 nm.
