@@ -48,6 +48,7 @@ The untrimmed offset is printed beside the trimmed one and gates nothing. Rows o
 
 - `signoff`, the sign-off command on the design machine. It runs every bench at every corner, holds each figure to the locked limits and prints the verdict on its last line. Only SIGNOFF PASS is signed off.
 - ngspice 45 with XSPICE and d_cosim, Icarus Verilog, xschem, Tcl 8.6 and GNU make.
+- Magic with the kit's sky130A tech for the layouts. signoff runs Magic's and KLayout's DRC, netgen's LVS and Magic's extraction on them.
 - The SKY130 PDK (sky130A) under `$PDK_ROOT`.
 
 ## Use
@@ -64,10 +65,12 @@ make test             # tests of the measurements
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells, one block a file |
+| layout/ | Magic Tcl scripts of the drawn cells, and the configuration that extracts them |
+| tools/ | merge of parallel transistors in an extracted netlist |
 | spice/ | channel.spice, the channel above the leaves, with cal_ctrl's co-simulation wrapper |
 | rtl/ | cal_ctrl and its one-vector co-simulation top |
 | benches/ | ngspice benches, the channel harness and the measurements they include |
 | runs/ | recorded runs outside CI, with their own configuration |
 | signoff/ | sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | measurement tests (tests/cases) and their runner |
-| doc/ | design review, failure notes and recorded runs |
+| tests/ | measurement and netlist-merge tests (tests/cases), planted faults (tests/faults) and the runner |
+| doc/ | design review, failure notes, recorded runs, crossings and layout pictures |
