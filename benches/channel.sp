@@ -10,7 +10,8 @@ vrst rst_src 0 pwl(0 0 2u 0 2.002u {vdd_logic} 137.2u {vdd_logic} 137.202u 0 138
 vcal cal_src 0 pwl(0 0 137.2u 0 137.202u {vdd_logic})
 
 * INPUT, 1.5 V COMMON MODE, NO SIGNAL
-vcm_in cm_in 0 1.5
+.param in_cm = 1.5
+vcm_in cm_in 0 {in_cm}
 einp inp_src cm_in cm_in cm_in 0
 einn inn_src cm_in cm_in cm_in 0
 

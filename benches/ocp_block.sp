@@ -1,15 +1,18 @@
 OCP block check, trip level and late crossings
-* The coil's far end is held so that about 0.9 A flows at the operating point, then
-* shorted to ground, so the HS current ramps from there. trip_a comes from a
-* ramp ten times slower, started just under the level found on the fast ramp:
-* the far end then drops by 0.46 V only. Each late case turns HS off a set
-* time after the fast ramp crosses trip_a, first in one long on-time, then at
-* 20% and 50% duty: HS is off for the off-time of the duty, and the current at
-* turn-on is set so that the crossing falls near the end of an on-time of the
-* duty's length.
+* The coil's far end is held 0.36 V below VDD5, so that about 0.9 A flows at the
+* operating point at 5 V, then shorted to ground, so the HS current ramps from
+* there. trip_a comes from a ramp ten times slower, started just under the level
+* found on the fast ramp: the far end then drops by 0.46 V only. Each late case
+* turns HS off a set time after the fast ramp crosses trip_a, first in one long
+* on-time, then at 20% and 50% duty: HS is off for the off-time of the duty, and
+* the current at turn-on is set so that the crossing falls near the end of an
+* on-time of the duty's length.
 
-.param coil=22u far_start=4.64 far_end=0 hs_first_off=1 hs_on_again=2 hs_off=3
+.param coil=22u far_start={vdd-0.36} far_end=0 hs_first_off=1 hs_on_again=2 hs_off=3
 .csparam far_start_v = {far_start}
+* Below 5 V the start current and the ramp are both lower, so the ramps last
+* longer by (5 V / VDD5) squared.
+.csparam ramp_stretch = {max(1, 25/(vdd*vdd))}
 
 * SUPPLIES AND BIAS
 vdd5 vdd5 0 {vdd}
@@ -46,9 +49,14 @@ xln tripb trip 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 p
 
 .control
 let rsp_trip_level = logic_level / 2
+set first_start = $&far_start_v
+let fast_stop = 4u * ramp_stretch
+let slow_stop = 3u * ramp_stretch
+set fast_stop = $&fast_stop
+set slow_stop = $&slow_stop
 
 * FAST RAMP
-tran 2n 4u
+tran 2n $fast_stop
 let rsp_current = i(vcoil)
 let rsp_trip = v(trip)
 let rsp_level = i(vcoil)[0] + 0.01
@@ -69,7 +77,7 @@ destroy all
 alterparam far_start = $slow_start
 alterparam far_end = $slow_end
 reset
-tran 2n 3u
+tran 2n $slow_stop
 let rsp_current = i(vcoil)
 let rsp_trip = v(trip)
 let rsp_level = i(vcoil)[0] + 0.001
@@ -80,10 +88,10 @@ set trip_a = $&trip_a
 destroy all
 
 * CROSSING OF TRIP_A ON THE FAST RAMP
-alterparam far_start = 4.64
+alterparam far_start = $first_start
 alterparam far_end = 0
 reset
-tran 2n 4u
+tran 2n $fast_stop
 let rsp_current = i(vcoil)
 let rsp_trip = v(trip)
 let rsp_level = $trip_a
@@ -188,7 +196,7 @@ end
 echo "late_trip_ns = $late_worst"
 
 * TURN-OFF 400 NS AHEAD OF THE CROSSING MUST NOT TRIP
-alterparam far_start = 4.64
+alterparam far_start = $first_start
 alterparam hs_on_again = 2
 alterparam hs_off = 3
 let hs_off_time = $fast_cross - 400e-9

@@ -5,8 +5,10 @@ OCP holding amplifier loop stability
 * source drives the gate side. The loop gain is minus the sense voltage over the
 * driven gate. HS is on into a resistive load, at the trip current and at 0.3 A.
 
-.param rload=3.5
+* Both loads scale with VDD5, so the currents stay near 1.3 A and 0.3 A at any supply.
+.param rload={3.5*vdd/5} rlight={16*vdd/5}
 .csparam load_ohm = {rload}
+.csparam light_ohm = {rlight}
 
 * SUPPLIES AND BIAS
 vdd5 vdd5 0 {vdd}
@@ -51,7 +53,7 @@ set pm_figure = phase_margin_trip_deg
 set pm_trip = $&pm_worst
 meas ac loop_dc_db find vdb(sense) at=1e3
 
-alter rl = 16
+alter rl = $&light_ohm
 ac dec 50 1e3 1e10
 let loop_gain = -v(sense) / v(xocp.sense_gate)
 set pm_figure = phase_margin_light_deg

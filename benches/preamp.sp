@@ -6,7 +6,9 @@ preamp loop stability, bandwidth and input short
 * an ac source drives the gate side. The loop gain is minus the returned
 * voltage over the driven one.
 
-.param in_cm = {vdd/2}
+* Mid supply, or the top of the specified input range (VDD5 - 1.7 V) where that
+* is lower, as at 3.0 V.
+.param in_cm = {min(vdd/2, vdd-1.7)}
 
 * SUPPLIES AND BIAS
 vdd5 vdd5 0 {vdd}
