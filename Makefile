@@ -63,3 +63,20 @@ clean:
 .PHONY: inrush vdd18-late reset-run
 inrush vdd18-late reset-run: all
 	signoff sim runs/recorded.toml $(subst -,_,$@) --corner $(CORNER) --out build/runs/$@
+
+# CROSSINGS OUTSIDE CI
+# Every case runs even when one fails, and the target fails if any did.
+CROSSING_BENCHES := preamp triangle ocp_loop comparator level_shifter deadtime ocp_block
+LOW_SUPPLY       := tt_3v0,ss_hot_3v0,ss_cold_3v0,ff_cold_3v0,ff_hot_3v0
+CROSSING_CORNERS := $(LOW_SUPPLY),tt_5v5,ss_hot_5v5,ss_cold_5v5,ff_cold_5v5,ss_hot_rc_low,ss_cold_rc_low,ff_cold_rc_high
+
+.PHONY: crossings
+crossings: all
+	status=0; \
+	signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 \
+	  --out build/crossings/blocks || status=1; \
+	signoff sim runs/crossings.toml preamp --corner $(LOW_SUPPLY) --at in_cm=0.5 -j 2 \
+	  --out build/crossings/preamp_low_cm || status=1; \
+	signoff sim runs/crossings.toml channel --corner tt_3v0 --at in_cm=0.5 --samples 2 -j 2 \
+	  --out build/crossings/channel || status=1; \
+	exit $$status
