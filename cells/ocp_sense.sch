@@ -195,6 +195,13 @@ C {devices/lab_pin.sym} 2020 270 0 0 {name=l46 lab=md}
 C {devices/lab_pin.sym} 2020 350 0 1 {name=l47 lab=vss}
 N 2020 380 2020 420 {lab=vss}
 C {devices/lab_pin.sym} 2020 420 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 380 0 0 {name=CMD W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {md filter about 5 pF, so the} 1720 440 0 0 0.2 0.2 {}
+T {sense current's fall on the HS} 1720 455 0 0 0.2 0.2 {}
+T {gate edge barely reaches mg} 1720 470 0 0 0.2 0.2 {}
+N 1960 300 1900 300 {lab=md}
+N 1900 300 1900 350 {lab=md}
+C {devices/lab_pin.sym} 1900 410 0 1 {name=l199 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2150 350 0 0 {name=MH L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 T {hold switch,} 2190 330 0 0 0.2 0.2 {}
 T {opens at HS turn-off} 2190 345 0 0 0.2 0.2 {}
