@@ -95,3 +95,10 @@ crossings: all
 	signoff sim runs/crossings.toml channel --corner tt_3v0 --at in_cm=0.5 --samples 2 -j 2 \
 	  --out build/crossings/channel || status=1; \
 	exit $$status
+
+# LAYOUT PICTURES IN DOC
+.PHONY: pictures
+pictures: $(LAYOUTS)
+	for gds in $(LAYOUTS); do \
+	  $(PYTHON_EXE) tools/layout_png.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; \
+	done
