@@ -71,7 +71,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - At 3.0 V, ss, -40 C and 1.5 V input common mode the PMOS pair needs 3.05 V.
      - Moderate
      - Input common-mode range 0.5 V to VDD5 - 1.7 V.
-     - preamp bench at 3.0 V among the crossings, not run yet.
+     - preamp bench at 3.0 V among the crossings (``make crossings``, doc/crossings.md), at the top of the input range and at 0.5 V.
    * - 13
      - Bridge start with full input reached 0.84 A against a lowest trip of 1.0 A.
      - Moderate
@@ -116,7 +116,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Dead time at ff_cold is 9.25 ns against a floor of 8 ns.
      - Moderate
      - The sense inverters have long channels, so their trip point moves less over corners, and the HS delay resistor is 8 um shorter than the LS one to even out the HS driver's later turn-on. The resistors were set on the extracted layout (116 and 108 um). The corner spread fell from 2.33 to 2.0.
-     - dead_time row at every corner on the extracted deadtime_gen, in signoff/denbtl.toml and in deadtime_gen's own configuration: 10.99 ns at ff_cold to 22.05 ns at ss_cold before this CI run.
+     - dead_time row at every corner on the extracted deadtime_gen, in signoff/denbtl.toml and in deadtime_gen's own configuration: 10.99 ns at ff_cold to 22.05 ns at ss_cold in CI.
    * - 22
      - Leaf schematics are grids of labelled devices.
      - Moderate

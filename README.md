@@ -16,33 +16,48 @@ A fully differential preamplifier (gain 2) feeds two PWM comparators, one for ea
 
 ## Results
 
-The figures below come from the schematic (no block is drawn yet), from `signoff run signoff/denbtl.toml` as run by `.ci/run` on a clean clone (25 minutes of wall time and 128 CPU minutes on 8 cores), with cal_ctrl co-simulated from its RTL in every whole-channel run. The worst value over the corners (and over three mismatch samples where the row has them) is given. Only SIGNOFF PASS is signed off, and the run ends SIGNOFF OPEN while signoff/pending holds rows.
+The figures below come from `signoff run signoff/denbtl.toml` as run by `.ci/run` on a clean clone (1919 s of wall time and 166 CPU minutes on 8 cores), with cal_ctrl co-simulated from its RTL in every channel bench. In the From column, "extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic, and "schematic" means that the bench holds no drawn block. signoff prints "met on the schematic" for every row of this configuration, because its other blocks are not drawn.
 
 | Row | Limit | Value | Corner | From | Bench |
 |---|---|---|---|---|---|
-| Efficiency at 2 V across 8 ohm | at least 75 % | 85.8 % (88.0 % at tt) | ss_hot | schematic | power |
-| Dead time, every edge | 8 to 25 ns | 9.25 to 21.53 ns | ff_cold, ss_hot | schematic | deadtime |
-| Offset after trim, 3 mismatch samples | at most 10 mV | 3.02 mV | ss_hot | schematic | channel |
-| Calibration time | at most 100 us | 56.1 us | every corner | schematic | channel |
-| Overcurrent trip level | 1.0 to 1.6 A | 1.312 to 1.326 A | ff_cold, ss_cold | schematic | ocp |
-| Overcurrent response | at most 1000 ns | 87.5 ns | ss_hot | schematic | ocp |
-| Supply current, no signal | at most 9 mA | 4.65 mA | tt | schematic | power |
-| Gain at typical | 4.0 to 5.0 V/V | 4.49 V/V | tt | schematic | power |
-| Gain at every corner | 3.0 to 7.0 V/V | 3.53 to 5.64 V/V | ff_cold, ss_hot | schematic | power |
-| Preamplifier phase margin | at least 45 deg | 91.5 deg | ss_hot | schematic | preamp |
-| Preamplifier CMFB phase margin | at least 45 deg | 89.3 deg | ss_hot | schematic | preamp |
-| Integrator phase margin | at least 45 deg | 90.5 deg | ss_hot | schematic | triangle |
-| Triangle servo phase margin | at least 45 deg | 74.2 deg | ss_hot | schematic | triangle |
-| Sense-drain amplifier phase margin | at least 45 deg | 65.5 deg | ss_cold | schematic | ocp_loop |
-| Offset after trim, 0.3 V at the pins through calibration | at most 10 mV | 0.00 mV | tt | schematic | channel_signal |
-| Late-crossing trip, 5 to 200 ns before HS turn-off | at most 950 ns | 81 ns | ss_cold | schematic | ocp_block |
+| Efficiency at 2 V across 8 ohm | at least 75 % | 87.0 % (88.8 % at its best corner) | ss_hot | extracted | power |
+| Dead time, every edge | 8 to 25 ns | 10.99 to 22.05 ns | ff_cold, ss_cold | extracted | deadtime |
+| Offset after trim, 3 mismatch samples | at most 10 mV | 10.63 mV, missed (0.02 to 4.90 mV in the other 11 runs) | ss_hot sample 3 | extracted | channel |
+| Calibration time | at most 100 us | 56.1 us | every corner | extracted | channel |
+| Overcurrent trip level | 1.0 to 1.6 A | 1.313 to 1.326 A | ff_cold, ss_cold | extracted | ocp |
+| Overcurrent response | at most 1000 ns | 91.4 ns | ss_hot | extracted | ocp |
+| Supply current, no signal | at most 9 mA | 4.75 mA | tt | extracted | power |
+| Gain at typical | 4.0 to 5.0 V/V | 4.52 V/V | tt | extracted | power |
+| Gain at every corner | 3.0 to 7.0 V/V | 3.55 to 5.85 V/V | ff_cold, ss_hot | extracted | power |
+| Preamplifier phase margin | at least 45 deg | 91.4 deg | ss_hot | extracted | preamp |
+| Preamplifier CMFB phase margin | at least 45 deg | 89.3 deg | ss_hot | extracted | preamp |
+| Integrator phase margin | at least 45 deg | 90.4 deg | ss_hot | extracted | triangle |
+| Triangle servo phase margin | at least 45 deg | 74.2 deg | ss_hot | extracted | triangle |
+| Sense-drain amplifier phase margin | at least 45 deg | 65.7 deg | ss_cold | schematic | ocp_loop |
+| Offset after trim, 0.3 V at the pins through calibration | at most 10 mV | 0.00 mV | tt | extracted | channel_signal |
+| Late-crossing trip, 5 to 200 ns before HS turn-off | at most 950 ns | 82.9 ns | ss_hot | schematic | ocp_block |
 | False trip with HS off 400 ns early | none | none | every corner | schematic | ocp_block |
-| Efficiency at 500 mW (stretch) | at least 85 % | 88.0 % | tt | schematic | power |
-| Offset before trim (printed) | none | 12.5 to 86.6 mV | 12 runs | schematic | channel |
+| Efficiency at 500 mW (stretch) | at least 85 % | 87.9 % | tt | extracted | power |
+| Offset before trim (printed) | none | 7.4 to 88.9 mV | 12 runs | extracted | channel |
 | THD+N at 250 mW, 1 kHz | at most 3 % | not built | tt | model | model |
 | Model gain against transistors | at most 0.3 dB | not built | every corner | model | model |
 
-The untrimmed offset is printed beside the trimmed one and gates nothing. Rows of the model, the logic and the flow are not built yet and stand in signoff/pending with the layouts, the datasheet and the planted faults.
+The drawn blocks have configurations of their own, which CI runs as well. Both end in SIGNOFF PASS in the same CI run.
+
+| Configuration | Row | Limit | Value | Layout checks |
+|---|---|---|---|---|
+| signoff/deadtime_gen.toml | dead time, deadtime_gen extracted alone | 8 to 25 ns | 10.99 to 22.05 ns | Magic and KLayout DRC clean, LVS 36 devices, 1743 um2, 216 fF of wiring, planted layout fault caught by LVS |
+| signoff/pwm_comparator.toml | trim DAC step at the comparator input | 0.75 to 1.25 mV | 0.815 to 1.164 mV | Magic and KLayout DRC clean, LVS 251 devices, 45740 um2, 3394 fF of wiring |
+
+The untrimmed offset is printed beside the trimmed one and gates nothing. The trimmed offset misses its limit in one of twelve runs and stands in signoff/pending with what is known of its cause. Rows of the model, the logic and the flow are not built yet and stand there too, with the datasheet and the two faults that come with them.
+
+## Layout
+
+pwm_comparator and deadtime_gen are drawn by layout/pwm_comparator.tcl and layout/deadtime_gen.tcl (`make layout`) from the kit's device generators, with straps drawn by the scripts. The comparator's NMOS and PMOS input pairs are ABBA arrays between dummies, and its trim DAC is an 11 by 17 array of W 0.5, L 16 units inside a ring of dummies, in which every binary group and the 42 reference units share one centroid. deadtime_gen's delay resistors share one guard ring with dummy segments, and its MIM capacitors sit between two dummies. Every bench simulates Magic's capacitance-only extraction of both cells, with exactly parallel transistors merged into one instance with m and mult (tools/merge_parallel.tcl), which keeps each group's mismatch spread because the kit scales it by 1/sqrt(mult). `make pictures` renders the pictures below.
+
+![pwm_comparator](doc/pwm_comparator_layout.png)
+
+![deadtime_gen](doc/deadtime_gen_layout.png)
 
 ## Tools
 
@@ -58,7 +73,7 @@ make sim              # the whole channel at typical: power bench, figures print
 make test             # tests of the measurements
 ```
 
-`make sim BENCH=channel CORNER=ss_hot` runs any bench at any corner. `make inrush`, `make vdd18-late` and `make reset-run` make the recorded runs outside CI, whose results are in doc/recorded_runs.md. `.ci/run` builds everything, runs `signoff run` on each configuration in signoff/ and runs the tests.
+`make sim BENCH=channel CORNER=ss_hot` runs any bench at any corner. `make inrush`, `make vdd18-late` and `make reset-run` make the recorded runs outside CI, whose results are in doc/recorded_runs.md. `make input-arrangement` runs the power bench's first pass with both input arrangements (doc/failures.md), and `make crossings` runs the supply and passive crossings. `.ci/run` builds everything, runs `signoff run` on each configuration in signoff/ and runs the tests.
 
 ## Files
 

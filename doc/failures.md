@@ -102,7 +102,7 @@ The first channel ran 60 us in 200 to 240 s with its inputs driven directly, and
 
 ## CI time
 
-The first full CI run on this 8-core machine took 1966 s of wall time and 144 CPU minutes for all benches at all corners, three mismatch samples of the channel at each corner and the tests. About 20 minutes of the wall time was ocp_block at ss_hot under gear. With ocp_block on trap the next run took 1686 s and 151 CPU minutes, with ocp_block at ss_hot the last run to finish at about 13 minutes. The limit is 200 CPU minutes, so a 2-core machine would need about 75 minutes. After the ocp bench gained its slow ramp, CI took 1496 s and 128 CPU minutes, with the power bench at tt running at 1.7 s per simulated us (8.97 iterations per point), the channel bench at 1.1 to 1.2 (7.0 to 7.1), and ocp_block at ss_hot the last run, at 11 minutes.
+The first full CI run on this 8-core machine took 1966 s of wall time and 144 CPU minutes for all benches at all corners, three mismatch samples of the channel at each corner and the tests. About 20 minutes of the wall time was ocp_block at ss_hot under gear. With ocp_block on trap the next run took 1686 s and 151 CPU minutes, with ocp_block at ss_hot the last run to finish at about 13 minutes. The limit is 200 CPU minutes, so a 2-core machine would need about 75 minutes. After the ocp bench gained its slow ramp, CI took 1496 s and 128 CPU minutes, with the power bench at tt running at 1.7 s per simulated us (8.97 iterations per point), the channel bench at 1.1 to 1.2 (7.0 to 7.1), and ocp_block at ss_hot the last run, at 11 minutes. With pwm_comparator and deadtime_gen extracted, their own configurations run after the channel's, and ocp_block's 2 ohm gate drive, CI took 1919 s and 166 CPU minutes. The power bench ran at 2.6 s per simulated us at tt (8.8 iterations per point) and the channel bench at 2.1 (6.9), eight runs on eight cores. The drawn cells' configurations now run beside the channel's.
 
 ## Trim step over the limit at ss_hot
 
@@ -136,3 +136,15 @@ The dead time ran from 9.25 ns at ff_cold to 21.53 ns at ss_hot (deadtime bench,
 
 - The first `signoff run signoff/deadtime_gen.toml` failed the dead_time row because the level shifters, drivers and half-bridges of the bench were listed cells with no layout. The configuration lists deadtime_gen alone, and the bench includes the other netlists, which signoff replaces with its own copies where a configuration lists them.
 - A resistor snake segment off the 10 nm grid extracted 0.6% long (116.69 um for 116). The script rounds every segment to 10 nm.
+
+## Trimmed offset with the extracted comparator
+
+Once pwm_comparator and deadtime_gen were simulated from their layouts, the trimmed offset missed its limit in CI: 11.79 mV at ss_cold sample 1 and 10.56 mV at ss_hot sample 3, against 3.02 mV at worst on the schematic, whose DAC bits were nf devices that the kit models with up to 1.7 times the current of the drawn units.
+
+- Seen: with three mismatch samples of the comparator bench at ss_cold, the step across the major carry (codes 62 to 66) was 0.63 to 0.87 mV against 0.82 mV without mismatch, a DNL of up to 0.9 LSB. The comparator's fall-minus-rise delay at 10 mV overdrive moved by 1.2 ns between codes 64 and 34, about 2 mV at the load.
+- Attempt: DAC units of W 0.5, L 16 in place of W 1, L 8, the same area at twice the overdrive. The carry step with mismatch became 0.71 to 0.73 mV. The worst runs gave 8.0 and 11.49 mV at first, and 2.99 and 10.63 mV in CI once the ocp_sense filter had been added. A device added anywhere moves every later mismatch draw, so a sample's figure changes with an unrelated edit of the netlist.
+- Open: ss_hot sample 3 ends 10.63 mV off after trim with only 7.4 mV before it (codes 42 and 49), which neither the DNL nor the delay shift explains. The row stands in signoff/pending.
+
+## Co-simulation time reversal in the ocp bench
+
+In one CI run the ocp bench at ss_hot printed "XSPICE time is behind vtime" and "time reversal in Icarus Shim VPI" at 60.04 us, so signoff voided the run and both overcurrent rows had no value at that corner. ngspice had rejected an analog step after the co-simulated controller had advanced past it, and Icarus cannot step back. The same deck with `irreversible=1` on the d_cosim model failed the same way. After the ocp_sense filter moved the bench's time points, the run passed in the next CI run (1.3245 A, 91.4 ns). The cause is in the simulator, and any edit can bring it back at another corner.
