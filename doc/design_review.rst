@@ -71,7 +71,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - At 3.0 V, ss, -40 C and 1.5 V input common mode the PMOS pair needs 3.05 V.
      - Moderate
      - Input common-mode range 0.5 V to VDD5 - 1.7 V.
-     - preamp bench at 3.0 V among the crossings (``make crossings``, doc/crossings.md), at the top of the input range and at 0.5 V.
+     - preamp bench at the five 3.0 V crossings with 1.3 V input common mode and again at 0.5 V (``make crossings``, doc/crossings.md): phase margin 88.5 to 93.9 deg, GBW 8.9 to 16.4 MHz, input tail 0.27 V against 0.16 V saturation at ss_cold_3v0.
    * - 13
      - Bridge start with full input reached 0.84 A against a lowest trip of 1.0 A.
      - Moderate

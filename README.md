@@ -16,7 +16,7 @@ A fully differential preamplifier (gain 2) feeds two PWM comparators, one for ea
 
 ## Results
 
-The figures below come from `signoff run signoff/denbtl.toml` as run by `.ci/run` on a clean clone (1919 s of wall time and 166 CPU minutes on 8 cores), with cal_ctrl co-simulated from its RTL in every channel bench. In the From column, "extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic, and "schematic" means that the bench holds no drawn block. signoff prints "met on the schematic" for every row of this configuration, because its other blocks are not drawn.
+The figures below come from `signoff run signoff/denbtl.toml` as run by `.ci/run` on a clean clone (1534 s of wall time and 142 CPU minutes on 8 cores), with cal_ctrl co-simulated from its RTL in every channel bench. In the From column, "extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic, and "schematic" means that the bench holds no drawn block. signoff prints "met on the schematic" for every row of this configuration, because its other blocks are not drawn.
 
 | Row | Limit | Value | Corner | From | Bench |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 The binding rows hold at 5.0 V over the four CI corners (tt, ss_hot, ss_cold, ff_cold). The specification also lets VDD5 run from 3.0 to 5.5 V, lets the transistors be fast while hot, and lets the passives sit at the other end of their spread from the transistors. We run each block's shortest bench once at these crossings outside CI, and the whole channel once at 3.0 V with the input common mode at the bottom of its range. A block that stops working or misses a row there is mended and its case stays a row of runs/crossings.toml.
 
-The figures below come from `make crossings` run on 23 December 2026 at commit ca647c0, on the schematic (no block is drawn yet), one ngspice thread per run and two runs at a time. The run took 47 minutes of wall time and 86 CPU minutes, and every row below was met. Logs, decks and the tables that signoff writes are under build/crossings/.
+The figures below come from `make crossings` run on 23 December 2026 at commit ca647c0, on the schematic (no block is drawn yet), one ngspice thread per run and two runs at a time. The run took 47 minutes of wall time and 86 CPU minutes, and every row below was met. Before that run, ocp_block lost late crossings at three of the 3.0 V corners, and a change to ocp_sense mended them (Late crossings lost at 3.0 V, below). Logs, decks and the tables that signoff writes are under build/crossings/.
 
 ## Corners
 
@@ -177,11 +177,11 @@ The trip level falls to 1.23 to 1.26 A at 3.0 V, 0.05 to 0.07 A below ocp_block'
 
 ## Late crossings lost at 3.0 V
 
-With the old cell, ocp_block lost a late crossing at three of the five 3.0 V corners. With the current crossing trip_a 50 ns before HS turn-off, trip never rose at tt_3v0, ss_cold_3v0 and ff_cold_3v0, and the bench stopped there. ss_hot_3v0 (103 ns worst) and ff_hot_3v0 (87 ns) passed, and so did ss_cold_5v5, ff_cold_5v5 and ss_cold_rc_low. These runs used the old cell with the far end at VDD5 − 0.36 V and the ramps lengthened to 8 µs, which the bench now does by itself.
+With the old cell, ocp_block lost a late crossing at three of the five 3.0 V corners. With the current crossing trip_a 50 ns before HS turn-off, trip never rose at tt_3v0, ss_cold_3v0 and ff_cold_3v0, and the bench stopped there. ss_hot_3v0 (103 ns worst) and ff_hot_3v0 (87 ns) passed. The trip level itself was the same as it is now to within 0.1 mA.
 
 The cause is the moment the hold switch opens. hs_on comes from a ratioed inverter on gp, and MH is open only once gp has reached about 1.1 V at ss_cold_3v0. With only 3.0 V of gate drive, HS has lost about 60% of its overdrive by then, against about a third at 5.0 V. Its drain voltage collapses faster than the holding amplifier can follow, so the sense FET's drain lags hs_drain and its current falls. md follows the current at once, and mg follows md through MH until MH opens. In the ss_cold_3v0 case mg fell by 7.6 mV, which moved the held comparison from 4.5 mV above the reference to 11.5 mV below it. That is about 3.5% of the trip current, more than the 2% bias toward trip that ocp_sense adds while HS is off. At 5.0 V the step on mg is 2 to 3 mV, which the bias covers.
 
-The fix is a 5 pF MIM (CMD, 50 × 50 µm) from md to vss. With the 5 mS of the sense diode at trip it gives md a time constant of about 1 ns, long against the 2 to 3 ns before MH opens, so the fall barely reaches mg. We measured the step with HS turned off at a constant current near trip, at the CI corners and at eight of the crossings. It is now 0.2 to 2.5 mV (2.0 to 9.4 mV before), and the held decision leans toward trip everywhere. Opening MH earlier was also tried. A stronger inverter only moved the threshold toward the NMOS threshold voltage, and a longer MH injected more charge at 5.0 V. A larger bias toward trip (5%) would have left only about 1% between the held trip level and the current of the false-trip case at 3.0 V.
+The fix is a 5 pF MIM (CMD, 50 × 50 µm) from md to vss. With the 5 mS of the sense diode at trip it gives md a time constant of about 1 ns, long against the 2 to 3 ns before MH opens, so the fall barely reaches mg. We measured the step on a deck of our own (not kept) that turns HS off at a constant current near trip, at the CI corners and at eight of the crossings. It is now 0.2 to 2.5 mV (2.0 to 9.4 mV before), and the held decision leans toward trip everywhere. Opening MH earlier was also tried. A stronger inverter only moved the threshold toward the NMOS threshold voltage, and a longer MH injected more charge at 5.0 V. A larger bias toward trip (5%) would have left only about 1% between the held trip level and the current of the false-trip case at 3.0 V.
 
 At the four CI corners the mend moves the figures as follows (schematic, the same benches before and after).
 
@@ -194,11 +194,13 @@ At the four CI corners the mend moves the figures as follows (schematic, the sam
 | ocp_block false_trip | none → none | none → none | none → none | none → none |
 | ocp_loop phase_margin_deg | 66.48 → 66.78 | 66.66 → 66.86 | 65.48 → 65.68 | 66.40 → 66.80 |
 
-The ocp bench's run at ss_hot with the mend printed every figure, but it also printed "time reversal in Icarus Shim VPI" at a trip event, and signoff voids a run with an ngspice error. That message comes from the d_cosim bridge to cal_ctrl whenever ngspice rejects a step after Icarus has advanced by more than one tick (1 ps under `timescale 1ns / 1ps`). It is not caused by the mend. Adding 1 fF to the wire load of md in the old cell gave the same message at ss_hot, and 1 fF on another net did not. With a 1 ns time precision in cal_ctrl and its wrapper, the run with the mend and the run with the 1 fF change both passed at ss_hot (91.2 and 87.1 ns).
+With the mend, the power, channel (three samples) and channel_signal benches also ran to their end at the four CI corners: efficiency 85.5 to 88.9%, gain 3.48 to 5.64 V/V (4.51 at tt), idle current 4.61 mA at tt, trimmed offset at most 2.96 mV and calibration 56.1 µs.
+
+The ocp bench's run at ss_hot with the mend printed every figure, but it also printed "time reversal in Icarus Shim VPI" at a trip event, and signoff voids a run with an ngspice error. That message comes from the d_cosim bridge to cal_ctrl whenever ngspice rejects a step after Icarus has advanced by more than one tick (1 ps under `timescale 1ns / 1ps`). Changes that do nothing to the circuit bring it on as well. Adding 1 fF to the wire load of md in the old cell gave the same message at ss_hot, and 1 fF on another net did not. In a copy of the tree with cal_ctrl and its wrapper at `timescale 1ns / 1ns`, the run with the mend and the run with the 1 fF change both passed at ss_hot (91.2 and 87.1 ns). We have not made that change here, because it moves the figures of every co-simulated bench by up to 1 ns.
 
 ## Channel at 3.0 V
 
-The channel bench ran at tt_3v0 with its inputs at 0.5 V common mode, with two mismatch samples. It reached calibration, bridge start and Run in both.
+The channel bench ran at tt_3v0 with its inputs at 0.5 V common mode, with two mismatch samples. Both samples calibrated and started the bridge in both passes, and no fault was latched.
 
 | Figure | Sample 1 | Sample 2 | Limit |
 |---|---|---|---|

@@ -102,7 +102,7 @@ The first channel ran 60 us in 200 to 240 s with its inputs driven directly, and
 
 ## CI time
 
-The first full CI run on this 8-core machine took 1966 s of wall time and 144 CPU minutes for all benches at all corners, three mismatch samples of the channel at each corner and the tests. About 20 minutes of the wall time was ocp_block at ss_hot under gear. With ocp_block on trap the next run took 1686 s and 151 CPU minutes, with ocp_block at ss_hot the last run to finish at about 13 minutes. The limit is 200 CPU minutes, so a 2-core machine would need about 75 minutes. After the ocp bench gained its slow ramp, CI took 1496 s and 128 CPU minutes, with the power bench at tt running at 1.7 s per simulated us (8.97 iterations per point), the channel bench at 1.1 to 1.2 (7.0 to 7.1), and ocp_block at ss_hot the last run, at 11 minutes. With pwm_comparator and deadtime_gen extracted, their own configurations run after the channel's, and ocp_block's 2 ohm gate drive, CI took 1919 s and 166 CPU minutes. The power bench ran at 2.6 s per simulated us at tt (8.8 iterations per point) and the channel bench at 2.1 (6.9), eight runs on eight cores. The drawn cells' configurations now run beside the channel's.
+The first full CI run on this 8-core machine took 1966 s of wall time and 144 CPU minutes for all benches at all corners, three mismatch samples of the channel at each corner and the tests. About 20 minutes of the wall time was ocp_block at ss_hot under gear. With ocp_block on trap the next run took 1686 s and 151 CPU minutes, with ocp_block at ss_hot the last run to finish at about 13 minutes. The limit is 200 CPU minutes, so a 2-core machine would need about 75 minutes. After the ocp bench gained its slow ramp, CI took 1496 s and 128 CPU minutes, with the power bench at tt running at 1.7 s per simulated us (8.97 iterations per point), the channel bench at 1.1 to 1.2 (7.0 to 7.1), and ocp_block at ss_hot the last run, at 11 minutes. With pwm_comparator and deadtime_gen extracted, their own configurations run after the channel's, and ocp_block's 2 ohm gate drive, CI took 1919 s and 166 CPU minutes. The power bench ran at 2.6 s per simulated us at tt (8.8 iterations per point) and the channel bench at 2.1 (6.9), eight runs on eight cores. With the drawn cells' configurations run beside the channel's, the next CI run took 1534 s and 142 CPU minutes, with the channel bench at 1.6 s per simulated us at tt.
 
 ## Trim step over the limit at ss_hot
 
@@ -148,3 +148,10 @@ Once pwm_comparator and deadtime_gen were simulated from their layouts, the trim
 ## Co-simulation time reversal in the ocp bench
 
 In one CI run the ocp bench at ss_hot printed "XSPICE time is behind vtime" and "time reversal in Icarus Shim VPI" at 60.04 us, so signoff voided the run and both overcurrent rows had no value at that corner. ngspice had rejected an analog step after the co-simulated controller had advanced past it, and Icarus cannot step back. The same deck with `irreversible=1` on the d_cosim model failed the same way. After the ocp_sense filter moved the bench's time points, the run passed in the next CI run (1.3245 A, 91.4 ns). The cause is in the simulator, and any edit can bring it back at another corner.
+
+## Late overcurrent crossing lost at 3.0 V
+
+In `make crossings`, ocp_block with the old ocp_sense never tripped on a crossing 50 ns before HS turn-off at tt_3v0, ss_cold_3v0 and ff_cold_3v0.
+
+- Cause: the hold switch MH opens only once gp reaches about 1.1 V, which at 3.0 V is about 60% of the HS overdrive. The sense current has fallen by then, and mg drops 6 to 9 mV (about 3.5% of trip), more than the 2% lean toward trip.
+- Fix: a 5 pF MIM (CMD) on md. The mg step is now 0.2 to 2.5 mV at every corner. At the CI corners trip_a moves by less than 0.1 mA and the ocp response grows by 0.7 to 4.3 ns. The crossings meet ocp_late_trip (at most 87.4 ns) and ocp_no_false_trip at all twelve corners (doc/crossings.md).
