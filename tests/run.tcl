@@ -23,13 +23,19 @@ proc figures {text} {
     return $found
 }
 
-proc run_case {root work deck} {
-    set text [read [set handle [open $deck]]]
-    close $handle
+# The rules of a case's "* expect:" lines
+proc expect_lines {text} {
     set expects {}
     foreach line [split $text \n] {
         if {[regexp {^\*\s*expect:\s*(.*)$} $line -> rule]} { lappend expects [string trim $rule] }
     }
+    return $expects
+}
+
+proc run_case {root work deck} {
+    set text [read [set handle [open $deck]]]
+    close $handle
+    set expects [expect_lines $text]
     if {[llength $expects] == 0} { return [list 0 "no expect line"] }
 
     set name [file rootname [file tail $deck]]
@@ -90,10 +96,7 @@ foreach deck [lsort [glob -nocomplain -directory [file join $root tests cases] *
 proc merge_case {root work netlist} {
     set text [read [set handle [open $netlist]]]
     close $handle
-    set expects {}
-    foreach line [split $text \n] {
-        if {[regexp {^\*\s*expect:\s*(.*)$} $line -> rule]} { lappend expects [string trim $rule] }
-    }
+    set expects [expect_lines $text]
     if {[llength $expects] == 0} { return [list 0 "no expect line"] }
     set merged [file join $work [file rootname [file tail $netlist]].merged.spice]
     file delete $merged
