@@ -38,5 +38,7 @@ rload outp_load outn_load 8
 .ic v(outp_load)={vdd/2} v(outn_load)={vdd/2}
 
 * Trapezoidal integration takes a third of the points that gear needed around
-* each bridge edge, for the same figures (doc/failures.md, whole-channel run time).
-.options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5
+* each bridge edge, for the same figures. KLU halves the time of each Newton
+* iteration against SPARSE, at the same iterations a point (doc/failures.md,
+* whole-channel run time). Nothing that includes this runs .noise, which KLU breaks.
+.options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5 klu
