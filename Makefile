@@ -81,6 +81,14 @@ inrush vdd18-late reset-run input-vcvs input-direct: all
 # The power bench's first pass with each input arrangement, for the iteration counts
 input-arrangement: input-vcvs input-direct
 
+# KNOWN ANSWER OUTSIDE CI
+# The signal bench run on into its 2 mV and 20 mV windows, judged by the row
+# known_answer of runs/recorded.toml.
+.PHONY: known-answer
+known-answer: all
+	signoff sim runs/recorded.toml channel_signal --at known_answer=1 --corner tt --samples 2 -j 2 \
+	  --out build/runs/known-answer
+
 # TRIMMED OFFSET AT 1.0 V INPUT COMMON MODE, OUTSIDE CI
 # The channel bench at the bottom of the common-mode range, every corner and
 # sample of the offset row.

@@ -7,8 +7,10 @@ denbtl channel: trimmed offset with a signal present during calibration, and a k
 * Pass 1 trims with no signal and is reset at 63 us, before its bridge starts.
 * Pass 2 is released 22 periods after pass 1, with 0.3 V differential at the
 * pins through its calibration and soft start. The signal is removed at 160 us,
-* before the input short opens at 177.1 us. In Run the input then steps to
-* 2 mV at 257.5 us and to 20 mV at 340.5 us, each over 2 us.
+* before the input short opens at 177.1 us. With known_answer set, the run goes
+* on in Run with the input stepped to 2 mV at 257.5 us and to 20 mV at
+* 340.5 us, each over 2 us. CI runs the signal case alone (`make known-answer`
+* runs both).
 vrst rst_src 0 pwl(0 0 2u 0 2.002u {vdd_logic} 63u {vdd_logic} 63.002u 0 64.857u 0 64.859u {vdd_logic})
 vcal cal_src 0 {vdd_logic}
 
@@ -19,6 +21,8 @@ vgrid grid_en 0 pwl(0 0 157.1u 0 157.11u {vdd_logic} 177.2u {vdd_logic} 177.21u 
 
 * INPUT, 1.5 V COMMON MODE
 .param in_cm = 1.5
+.param known_answer = 0
+.csparam known_answer_run = {known_answer}
 .param small_input = 2m
 .param large_input = 20m
 vcm_in cm_in 0 {in_cm}
@@ -32,7 +36,11 @@ einn inn_src cm_in dp cm_in -0.5
 + v(xdut.ta6) v(xdut.ta5) v(xdut.ta4) v(xdut.ta3) v(xdut.ta2) v(xdut.ta1) v(xdut.ta0)
 + v(xdut.tb6) v(xdut.tb5) v(xdut.tb4) v(xdut.tb3) v(xdut.tb2) v(xdut.tb1) v(xdut.tb0)
 .control
-tran 5n 426u 0 50n uic
+let stop_time = 258u
+if known_answer_run > 0.5
+  let stop_time = 426u
+end
+tran 5n $&stop_time 0 50n uic
 let period = 2.857143u
 let release_plain = 2u
 let release_signal = 64.857u
@@ -71,7 +79,7 @@ if ro_run_to > 257.5u
   quit 1
 end
 let fault_max = 0
-meas tran fault_max max v(fault) from=5u to=426u
+meas tran fault_max max v(fault) from=5u to=$&stop_time
 if fault_max > half_logic
   echo "channel_signal: the overcurrent latch tripped"
   quit 1
@@ -85,35 +93,37 @@ if ro_step_before > ro_step_run
 end
 
 * KNOWN SMALL INPUT
-let ss_period = period
-let ss_input = v(inp) - v(inn)
-let ss_load = vload
-let ss_zero_from = ro_run_from
-let ss_small_from = ro_run_at + 37 * period
-let ss_large_from = ro_run_at + 67 * period
-if ss_small_from < 259.5u + 8 * period
-  echo "channel_signal: the small-input window starts before the input has settled"
-  quit 1
-end
-if ss_large_from < 342.5u + 8 * period
-  echo "channel_signal: the large-input window starts before the input has settled"
-  quit 1
-end
-.include $ROOT/benches/measure/small_signal.inc
-let small_signal_gain_vv = ss_gain
-let small_input_mv = 1e3 * ss_small
-let known_answer_error_mv = 1e3 * abs(ss_error)
-let known_answer_signed_mv = 1e3 * ss_error
-if 1e9 * ss_step > edge_step_ns
-  let edge_step_ns = 1e9 * ss_step
+if known_answer_run > 0.5
+  let ss_period = period
+  let ss_input = v(inp) - v(inn)
+  let ss_load = vload
+  let ss_zero_from = ro_run_from
+  let ss_small_from = ro_run_at + 37 * period
+  let ss_large_from = ro_run_at + 67 * period
+  if ss_small_from < 259.5u + 8 * period
+    echo "channel_signal: the small-input window starts before the input has settled"
+    quit 1
+  end
+  if ss_large_from < 342.5u + 8 * period
+    echo "channel_signal: the large-input window starts before the input has settled"
+    quit 1
+  end
+  .include $ROOT/benches/measure/small_signal.inc
+  let small_signal_gain_vv = ss_gain
+  let small_input_mv = 1e3 * ss_small
+  let known_answer_error_mv = 1e3 * abs(ss_error)
+  let known_answer_signed_mv = 1e3 * ss_error
+  if 1e9 * ss_step > edge_step_ns
+    let edge_step_ns = 1e9 * ss_step
+  end
+  echo "small_input_mv = $&small_input_mv"
+  echo "small_signal_gain_vv = $&small_signal_gain_vv"
+  echo "known_answer_error_mv = $&known_answer_error_mv"
+  echo "known_answer_signed_mv = $&known_answer_signed_mv"
 end
 echo "offset_signal_mv = $&offset_signal_mv"
 echo "offset_signal_signed_mv = $&offset_signal_signed_mv"
 echo "before_release_mv = $&before_release_mv"
-echo "small_input_mv = $&small_input_mv"
-echo "small_signal_gain_vv = $&small_signal_gain_vv"
-echo "known_answer_error_mv = $&known_answer_error_mv"
-echo "known_answer_signed_mv = $&known_answer_signed_mv"
 echo "edge_step_ns = $&edge_step_ns"
 
 * TRIM CODES WITH AND WITHOUT THE SIGNAL

@@ -55,7 +55,11 @@ rload load_a load_b 8
 .ic v(load_a)={vdd/2} v(load_b)={vdd/2}
 
 .save v(vdd5) v(gp_a) v(gn_a) v(gp_b) v(gn_b)
-.tran 0.1n 10u
+
+* A 0.25 ns maximum step gives every dead time within 0.1 ns of a 0.1 ns step,
+* in under half the time. The delay cells' inner edges carry too little charge
+* for the step control, so a 1 ns step moves the dead times by 0.7 ns.
+.tran 0.1n 10u 0 0.25n
 .control
 run
 
