@@ -131,7 +131,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - A comparator edge is resolved only to the time step (36 ns median at ss_hot, up to 50 ns), both comparators often flip in the same step, and the trimmed offset in CI read anything from -40 to +0.3 mV for one sample as the step settings changed. A 50 ns step can also flip the hysteresis latch early.
      - Serious
      - The channel benches lay an edge grid over their windows (benches/harness/edge_grid.inc). XSPICE buffers copy each comparator edge one period later as a burst of digital events, at -40 to -16 ns every 8 ns and -12 to +4 ns every 2 ns, and a dac_bridge puts a time point at each, so the next edge of the same sense is spanned by a step under 1 ns. Tolerances and the maximum step are unchanged, and the grid loads no node of the IP.
-     - Every offset bench prints the longest step across a comparator edge in each window, held to 1 ns by the rows channel_edge_step (every corner, 3 samples) and signal_edge_step. Known answer in channel_signal at tt: 2 mV at the pins against the prediction of the gain from 0 and 20 mV, row known_answer (1 mV).
+     - Every offset bench prints the longest step across a comparator edge in each window, held to 1 ns by the rows channel_edge_step (every corner, 3 samples) and signal_edge_step. Known answer outside CI (``make known-answer``, recorded): 2 mV at the pins against the prediction of the gain from 0 and 20 mV, row known_answer (1 mV) of runs/recorded.toml, missed by sample 2 at 1.02 mV and pending.
    * - 25
      - The offset window began 4 periods after bridge start, so 12 of its 20 periods had the inputs shorted and the rest straddled the input release.
      - Serious

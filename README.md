@@ -53,7 +53,7 @@ The untrimmed offset is printed beside the trimmed one and gates nothing. The tr
 
 ## Offset measurement
 
-The trimmed offset is a mean over 20 PWM periods, and 10 mV at the load is 5.7 ns of duty in a 2.86 us period. The offset benches (channel and channel_signal) therefore lay an edge grid over their windows: every comparator edge is copied one period later as a burst of XSPICE events, each of which puts a time point in the analog run, so every later edge is spanned by a step under 1 ns. Each bench prints the longest such step in every window, and the rows channel_edge_step and signal_edge_step hold it to 1 ns. The windows start 8 periods after the input short opens, in Run with the inputs connected. A known answer checks the whole chain: 2 mV at the pins must give the load voltage that the gain from 0 and 20 mV predicts, within 1 mV (row known_answer).
+The trimmed offset is a mean over 20 PWM periods, and 10 mV at the load is 5.7 ns of duty in a 2.86 us period. The offset benches (channel and channel_signal) therefore lay an edge grid over their windows: every comparator edge is copied one period later as a burst of XSPICE events, each of which puts a time point in the analog run, so every later edge is spanned by a step under 1 ns. Each bench prints the longest such step in every window, and the rows channel_edge_step and signal_edge_step hold it to 1 ns. The windows start 8 periods after the input short opens, in Run with the inputs connected. A known answer checks the whole chain outside CI (`make known-answer`, doc/recorded_runs.md). 2 mV at the pins must give the load voltage that the gain from 0 and 20 mV predicts, within 1 mV. One of its two mismatch samples misses by 1.02 mV, and the item stays in signoff/pending.
 
 ## Layout
 
@@ -77,7 +77,7 @@ make sim              # the whole channel at typical: power bench, figures print
 make test             # tests of the measurements
 ```
 
-`make sim BENCH=channel CORNER=ss_hot` runs any bench at any corner. `make inrush`, `make vdd18-late`, `make reset-run` and `make offset-cm-low` (the trimmed offset at 1.0 V input common mode, every corner and sample) make the recorded runs outside CI, whose results are in doc/recorded_runs.md. `make input-arrangement` runs the power bench's first pass with both input arrangements (doc/failures.md), and `make crossings` runs the supply and passive crossings. `.ci/run` builds everything, runs `signoff run` on each configuration in signoff/ and runs the tests.
+`make sim BENCH=channel CORNER=ss_hot` runs any bench at any corner. `make inrush`, `make vdd18-late`, `make reset-run`, `make offset-cm-low` (the trimmed offset at 1.0 V input common mode, every corner and sample) and `make known-answer` make the recorded runs outside CI, whose results are in doc/recorded_runs.md. `make input-arrangement` runs the power bench's first pass with both input arrangements (doc/failures.md), and `make crossings` runs the supply and passive crossings. `.ci/run` builds everything, runs `signoff run` on each configuration in signoff/ and runs the tests.
 
 ## Files
 

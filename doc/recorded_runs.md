@@ -109,3 +109,17 @@ The figures below come from the run at commit 5ddad8f (12 runs, four at a time, 
 | ff_cold | 3 | 6.94 | 0.12 | 0.55 | 64, 59 | 0.44 |
 
 Every run meets the 10 mV limit, at 1.91 mV at worst (ss_hot sample 1), and calibration ends 55.1 µs after reset release. Both codes of a sample sit up to 3 codes away from the same sample trimmed at 1.5 V (tt sample 1: 97 and 63 at 1.5 V), because the trim now follows the common-mode current.
+
+## Known answer
+
+The signal bench can run on in Run after its offset window, with 2 mV at the pins from 257.5 µs and 20 mV from 340.5 µs, each reached over 2 µs. Each window lasts 20 periods and starts at least 8 periods after its step. The gain from the 0 and 20 mV windows predicts the load voltage in the 2 mV window, and the row known_answer of runs/recorded.toml holds the difference to 1 mV. `make known-answer` runs it at tt with the two mismatch samples of the signal case. CI runs the signal case alone, because the two windows more than double the bench's run time.
+
+The figures below come from the run at commit 9ee0077 (2 runs, 18.7 CPU minutes), with pwm_comparator and deadtime_gen extracted and the channel solved with KLU.
+
+| Sample | Load at 0 mV | Gain 0 to 20 mV | Gain 0 to 2 mV | Measured less predicted | Longest edge step |
+|---|---|---|---|---|---|
+| 1 | -2.19 mV | 4.676 V/V | 4.63 V/V | -0.09 mV | 0.35 ns |
+| 2 | 0.005 mV | 4.627 V/V | 4.12 V/V | -1.02 mV | 0.45 ns |
+
+Sample 2 misses the 1 mV limit. Its gain over the first 2 mV is 11% below the gain to 20 mV, while sample 1, whose zero window sits 2.2 mV from zero output, shows none. The failure notes (Known answer off by more than 1 mV) give the earlier runs and what is known of the cause, and the item stays in signoff/pending.
+
