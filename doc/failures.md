@@ -179,7 +179,7 @@ A 10 mV offset at the load is 5.7 ns of duty in a 2.86 us period, but the channe
 - Tried: a copy of each comparator output onto 100 pF through a VCVS, for the step control to see. It changed nothing (50 ns steps across the edges), since the tolerance scales with the copy's own charge. A breakpoint grid of fixed width over the windows would have needed about 150 ns a cluster for the untrimmed edges at every corner, nearly doubling the run, and a pwl grid altered during a stopped run is not honoured after `resume`.
 - Fix: the edge grid of the channel benches (benches/harness/edge_grid.inc). XSPICE buffers copy every comparator edge one period later as a burst of digital events, at -40 to -16 ns every 8 ns and at -12 to +4 ns every 2 ns, and a dac_bridge puts a time point at each. The next edge of the same sense falls inside its burst and is spanned by a step of 0.3 to 0.7 ns. An edge that comes earlier is seen at the burst's first point, so the grid locks within two periods. It is raised 3 periods ahead of each window and is off elsewhere. Tolerances and the 50 ns maximum step are unchanged.
 - Cost: at tt the channel bench took 43,400 to 44,800 points and about 230,000 Newton iterations for 392 us (5.2 a point), against 23,100 points and 170,000 iterations without the grid, and 550 to 620 s of CPU time with four to seven runs on the machine.
-- Check: each channel bench prints the longest step across a comparator edge in each window, and the rows channel_edge_step and signal_edge_step hold it to 1 ns (0.32 to 0.53 ns and 0.43 to 0.50 ns in CI at commit ad1dbd0). In channel_signal at tt, 2 mV at the pins gave a load voltage within 0.55 and 0.002 mV of the value that the gain from 0 and 20 mV predicts while designing, but 0.10 and 1.25 mV in that CI run, so the row known_answer is missed (Known answer off by more than 1 mV, below).
+- Check: each channel bench prints the longest step across a comparator edge in each window, and the rows channel_edge_step and signal_edge_step hold it to 1 ns (0.32 to 0.53 ns and 0.43 to 0.50 ns in CI at commit ad1dbd0). The known answer at 2 mV is missed by one of its two samples (Known answer off by more than 1 mV, below).
 
 ## Offset window across the input release
 
