@@ -110,6 +110,8 @@ crossings: all
 	  --out build/crossings/blocks || status=1; \
 	signoff sim runs/crossings.toml preamp --corner $(LOW_SUPPLY) --at in_cm=0.5 -j 2 \
 	  --out build/crossings/preamp_low_cm || status=1; \
+	signoff sim runs/crossings.toml ocp power_low_supply --corner $(LOW_SUPPLY) -j 2 \
+	  --out build/crossings/output_stage || status=1; \
 	signoff sim runs/crossings.toml channel --corner tt_3v0 --at in_cm=0.5 --samples 2 -j 2 \
 	  --out build/crossings/channel || status=1; \
 	exit $$status

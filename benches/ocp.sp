@@ -15,11 +15,11 @@ xbias vdd5 vss ibias iocp vcm ib_pre ib_tri ib_cmpa ib_cmpb iref_a iref_b bias_g
 * PHASES
 * Phase 1 (to 18 us) holds HS on from zero current until the trip, for trip_a.
 * A PWM ramp would always peak at a turn-off, where the held decision, which
-* leans toward trip, would fire first and give a lower level. Above 1.25 A the
-* shorted terminal's ground end is lifted, so the coil sees about 0.44 V and the
-* current ramps ten times slower to the trip. trip_a is then the comparator's
-* own level, and not the level plus its delay on the fast ramp, so the response
-* phases count the comparator's delay.
+* leans toward trip, would fire first and give a lower level. Above 1.25 A (at
+* 5 V) the shorted terminal's ground end is lifted, so the coil sees about
+* 0.44 V and the current ramps ten times slower to the trip. trip_a is then the
+* comparator's own level, and not the level plus its delay on the fast ramp, so
+* the response phases count the comparator's delay.
 * Phases 2 to 9 start every 16 us, each with a reset that clears the fault.
 * Each ramps the current to delta below trip_a, turns HS off for the off-time
 * of its duty, then turns it on again and off a set lead after the current
@@ -27,6 +27,7 @@ xbias vdd5 vss ibias iocp vcm ib_pre ib_tri ib_cmpa ib_cmpb iref_a iref_b bias_g
 * of 5, 50, 100 and 200 ns. delta puts the crossing near the end of an
 * on-time of the duty's length, and keeps the peak before it clear of the
 * held decision's lean.
+* Below 5 V the schedule is stretched and delta moved in the control section.
 .csparam logic_level = {vdd_logic}
 vwin win 0 pwl(0 0 4.5u 0 4.502u 1 17.95u 1 17.952u 0 21.5u 0 21.502u 1 33.95u 1 33.952u 0
 + 37.5u 0 37.502u 1 49.95u 1 49.952u 0 53.5u 0 53.502u 1 65.95u 1 65.952u 0 69.5u 0 69.502u 1
@@ -111,9 +112,10 @@ rshort outp_load short_end 50m
 * SLOW RAMP IN PHASE 1
 * lift_level follows the short's end voltage that leaves 0.44 V across the coil,
 * and is kept when lifted is set at 1.25 A. The lift is dropped by clear at the
-* end of phase 1.
+* end of phase 1. Below 5 V the lift comes 0.025 A lower for each volt, because
+* the trip level falls by up to 0.1 A at 3.0 V.
 vslow slow 0 pwl(0 0 4.5u 0 4.502u 1 17.95u 1 17.952u 0)
-blifted 0 lifted i = 1m * v(slow) * step((i(vcoil_a) - 1.25) / 0.5m)
+blifted 0 lifted i = 1m * v(slow) * step((i(vcoil_a) - 1.25 + {0.025*max(0, 5 - vdd)}) / 0.5m)
 + * step((1.2 - v(lifted)) / 0.05) - 1m * v(clear) * v(lifted)
 blift_level 0 lift_level i = 1m * (1 - state(v(lifted)))
 + * (v(outp) - 0.15 * i(vcoil_a) - 0.44 - v(lift_level))
@@ -127,8 +129,37 @@ bshort short_end 0 v = state(v(lifted)) * v(lift_level)
 .save i(vcoil_a) v(trip_a) v(fault) v(vdd5) v(vdd18) v(pwm_a) v(held) v(short_end)
 + v(xside_a.gp) v(xside_a.gn) v(xside_b.gp) v(xside_b.gn)
 .options method=gear maxord=2 reltol=1e-3 abstol=1e-9 vntol=1e-5
+.csparam supply_v = {vdd}
 .control
-tran 2n 146u 0 20n uic
+
+* LOW SUPPLY
+* Below 5 V the coil sees less voltage, so every time of the schedule is
+* stretched by (5 V / VDD5) squared, as in ocp_block. In the 50% cases delta
+* shrinks by the ramp that a 1.43 us on-time loses, (5 V - VDD5) / 22 uH. The
+* 20% cases keep 0.05 A, their clearance from the lean. At 3.0 V a 20% on-time
+* regains little more than a 20% off-time loses, so these crossings come after
+* a longer on-time. The sources are altered here, and only below 5 V, because
+* numparam rounds a scaled time differently from the literal and moves the
+* 5 V figures.
+let stretch = 1
+set stop_time = 146u
+if supply_v < 5
+  let stretch = 25 / (supply_v * supply_v)
+  foreach source vwin vclear vdelta voff_time vlead vclk_gate vslow
+    let schedule = @{$source}[coeffs]
+    let position = vector(length(schedule))
+    let is_time = 1 - position + 2 * floor(position / 2)
+    let schedule = schedule * (1 + (stretch - 1) * is_time)
+    alter @{$source}[pwl] = schedule
+  end
+  let schedule = @vdelta[coeffs]
+  let schedule[length(schedule) - 1] = 0.22 - 1.429u * (5 - supply_v) / 22u
+  alter @vdelta[pwl] = schedule
+  let stretched_stop = 146u * stretch
+  set stop_time = $&stretched_stop
+end
+
+tran 2n $stop_time 0 20n uic
 rusage all
 
 let supply = v(vdd5)
@@ -141,10 +172,10 @@ let ocp_current = i(vcoil_a)
 let ocp_trip = v(trip_a)
 let ocp_command = v(pwm_a)
 let ocp_level = 0.5 * logic_level
-let ocp_first_from = 4.5u
-let ocp_first_to = 18u
-let ocp_from = vector(8) * 16u + 18u
-let ocp_to = ocp_from + 15.95u
+let ocp_first_from = 4.5u * stretch
+let ocp_first_to = 18u * stretch
+let ocp_from = (vector(8) * 16u + 18u) * stretch
+let ocp_to = ocp_from + 15.95u * stretch
 let ocp_duty = vector(8)
 let ocp_duty[0] = 20
 let ocp_duty[1] = 20

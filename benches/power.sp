@@ -16,6 +16,7 @@ vcal cal_src 0 0
 * ramped over 10 us so the load's differential mode is barely excited. vstep is
 * altered at the end of window 2 to the input that gives 2 V across the load,
 * and reaches the inputs through a 2 us RC.
+* Below 5 V the control section scales these levels with VDD5.
 vcm_in cm_in 0 1.5
 vdiff1 dp1 cm_in pwl(0 0 148.57u 0 158.57u 0.4)
 vstep dp2_src dp1 0
@@ -26,7 +27,26 @@ einn inn_src cm_in dp2 cm_in -0.5
 
 .save v(outp_load) v(outn_load) v(vdd5) v(vdd18) i(vdd5) i(vdd18) v(cm_in) v(dp2)
 + i(lcoil_p) i(lcoil_n) v(fault) v(xdut.in_short) v(xdut.bridge_en) v(xdut.tri) v(xdut.vcm)
+.csparam supply_v = {vdd}
 .control
+
+* LOW SUPPLY
+* Below 5 V the common mode, the 0.4 V step and the 2 V point scale with VDD5.
+* Every supply is then judged at the modulation that 2 V gives at 5 V, and the
+* common mode stays inside the input range (0.5 V to VDD5 - 1.7 V).
+* The sources are altered here, and only below 5 V, because numparam rounds a
+* scaled level differently from the literal and moves the 5 V figures.
+if supply_v < 5
+  let supply_scale = supply_v / 5
+  let input_cm = 1.5 * supply_scale
+  alter vcm_in dc = $&input_cm
+  let ramp = @vdiff1[coeffs]
+  let position = vector(length(ramp))
+  let is_level = position - 2 * floor(position / 2)
+  let ramp = ramp * (1 + (supply_scale - 1) * is_level)
+  alter @vdiff1[pwl] = ramp
+end
+
 stop when time = 201.43u
 tran 5n 258.58u 0 50n uic
 
@@ -91,14 +111,15 @@ let supply_current_plain_ma = 1e3 * (vdd5_mean / idle_vdd5 + ew_mean18 / idle_vd
 meas tran vload_step avg vload from=172.86u to=201.43u
 meas tran vin_step avg vin from=172.86u to=201.43u
 let gain_vv = (vload_step - vload_zero) / (vin_step - vin_zero)
-let step_to_2v = (2 - vload_step) / gain_vv
+let load_target = 2 * supply_v / 5
+let step_to_target = (load_target - vload_step) / gain_vv
 echo "supply_current_ma = $&supply_current_ma"
 echo "supply_current_plain_ma = $&supply_current_plain_ma"
 echo "cm_ring_idle_ma = $&cm_ring_idle_ma"
 echo "gain_vv = $&gain_vv"
 
 * WINDOW 3, 2 V ACROSS THE LOAD
-alter vstep dc = $&step_to_2v
+alter vstep dc = $&step_to_target
 resume
 let ew_p5 = -v(vdd5) * i(vdd5)
 let ew_p18 = -v(vdd18) * i(vdd18)
