@@ -16,29 +16,32 @@ A fully differential preamplifier (gain 2) feeds two PWM comparators, one for ea
 
 ## Results
 
-The figures below come from `signoff run signoff/denbtl.toml` as run by `.ci/run` on a clean clone (1534 s of wall time and 142 CPU minutes on 8 cores), with cal_ctrl co-simulated from its RTL in every channel bench. In the From column, "extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic, and "schematic" means that the bench holds no drawn block. signoff prints "met on the schematic" for every row of this configuration, because its other blocks are not drawn.
+The figures below come from `signoff run signoff/denbtl.toml` as run by `.ci/run` on a clean clone at commit aad9856 (1968 s of wall time and 182 CPU minutes on 8 cores, with two other ngspice runs on the machine), with cal_ctrl co-simulated from its RTL in every channel bench. In the From column, "extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic, and "schematic" means that the bench holds no drawn block. signoff prints "met on the schematic" for every row of this configuration, because its other blocks are not drawn.
 
 | Row | Limit | Value | Corner | From | Bench |
 |---|---|---|---|---|---|
-| Efficiency at 2 V across 8 ohm | at least 75 % | 87.0 % (88.8 % at its best corner) | ss_hot | extracted | power |
-| Dead time, every edge | 8 to 25 ns | 10.99 to 22.05 ns | ff_cold, ss_cold | extracted | deadtime |
-| Offset after trim in Run, 3 mismatch samples | at most 10 mV | 0.25 to 2.14 mV in 11 runs; tt sample 2 stopped (pending) | CI at ad1dbd0 | extracted | channel |
-| Calibration time | at most 100 us | 56.1 us | every corner | extracted | channel |
-| Overcurrent trip level | 1.0 to 1.6 A | 1.313 to 1.326 A | ff_cold, ss_cold | extracted | ocp |
-| Overcurrent response | at most 1000 ns | 91.4 ns | ss_hot | extracted | ocp |
-| Supply current, no signal | at most 9 mA | 4.75 mA | tt | extracted | power |
-| Gain at typical | 4.0 to 5.0 V/V | 4.52 V/V | tt | extracted | power |
-| Gain at every corner | 3.0 to 7.0 V/V | 3.55 to 5.85 V/V | ff_cold, ss_hot | extracted | power |
+| Efficiency at 2 V across 8 ohm | at least 75 % | 86.9 % (89.1 % at its best corner) | ss_hot | extracted | power |
+| Dead time, every edge | 8 to 25 ns | 11.05 to 22.12 ns | ss_cold | extracted | deadtime |
+| Offset after trim in Run, 3 mismatch samples | at most 10 mV | 0.17 to 2.04 mV | tt sample 1 | extracted | channel |
+| Calibration time | at most 100 us | 55.1 us | every corner | extracted | channel |
+| Overcurrent trip level | 1.0 to 1.6 A | 1.313 to 1.326 A | ss_cold | extracted | ocp |
+| Overcurrent response | at most 1000 ns | 91.5 ns | ss_hot | extracted | ocp |
+| Supply current, no signal | at most 9 mA | 4.69 mA | tt | extracted | power |
+| Gain at typical | 4.0 to 5.0 V/V | 4.63 V/V | tt | extracted | power |
+| Gain at every corner | 3.0 to 7.0 V/V | 3.58 to 5.83 V/V | ff_cold, ss_hot | extracted | power |
 | Preamplifier phase margin | at least 45 deg | 91.4 deg | ss_hot | extracted | preamp |
-| Preamplifier CMFB phase margin | at least 45 deg | 89.3 deg | ss_hot | extracted | preamp |
+| Preamplifier CMFB phase margin, double injection | at least 45 deg | 81.3 deg | ff_cold | extracted | preamp |
 | Integrator phase margin | at least 45 deg | 90.4 deg | ss_hot | extracted | triangle |
 | Triangle servo phase margin | at least 45 deg | 74.2 deg | ss_hot | extracted | triangle |
 | Sense-drain amplifier phase margin | at least 45 deg | 65.7 deg | ss_cold | schematic | ocp_loop |
-| Offset after trim, 0.3 V at the pins through calibration | at most 10 mV | 0.00 mV | tt | extracted | channel_signal |
+| Longest step across a comparator edge, offset windows | at most 1 ns | 0.67 ns | ff_cold sample 1 | extracted | channel |
+| Offset after trim, 0.3 V at the pins through calibration | at most 10 mV | 2.19 mV | tt sample 1 | extracted | channel_signal |
+| Trim code change from that signal | none | none | tt, 2 samples | extracted | channel_signal |
 | Late-crossing trip, 5 to 200 ns before HS turn-off | at most 950 ns | 82.9 ns | ss_hot | schematic | ocp_block |
 | False trip with HS off 400 ns early | none | none | every corner | schematic | ocp_block |
-| Efficiency at 500 mW (stretch) | at least 85 % | 87.9 % | tt | extracted | power |
-| Offset before trim (printed) | none | 7.4 to 88.9 mV | 12 runs | extracted | channel |
+| Efficiency at 500 mW (stretch) | at least 85 % | 87.6 % | tt | extracted | power |
+| Preamplifier output step when the short opens (stretch) | within 0.2 mV | -0.050 to +0.048 mV | 12 runs | extracted | preamp |
+| Offset before trim (printed) | none | 4.4 to 99.2 mV | 12 runs | extracted | channel |
 | THD+N at 250 mW, 1 kHz | at most 3 % | not built | tt | model | model |
 | Model gain against transistors | at most 0.3 dB | not built | every corner | model | model |
 
@@ -46,10 +49,10 @@ The drawn blocks have configurations of their own, which CI runs as well. Both e
 
 | Configuration | Row | Limit | Value | Layout checks |
 |---|---|---|---|---|
-| signoff/deadtime_gen.toml | dead time, deadtime_gen extracted alone | 8 to 25 ns | 10.99 to 22.05 ns | Magic and KLayout DRC clean, LVS 36 devices, 1743 um2, 216 fF of wiring, planted layout fault caught by LVS |
+| signoff/deadtime_gen.toml | dead time, deadtime_gen extracted alone | 8 to 25 ns | 11.05 to 22.12 ns | Magic and KLayout DRC clean, LVS 36 devices, 1743 um2, 216 fF of wiring, planted layout fault caught by LVS |
 | signoff/pwm_comparator.toml | trim DAC step at the comparator input | 0.75 to 1.25 mV | 0.815 to 1.164 mV | Magic and KLayout DRC clean, LVS 251 devices, 45740 um2, 3394 fF of wiring |
 
-The untrimmed offset is printed beside the trimmed one and gates nothing. The trimmed offset misses its limit in one of twelve runs and stands in signoff/pending with what is known of its cause. Rows of the model, the logic and the flow are not built yet and stand there too, with the datasheet and the two faults that come with them.
+The untrimmed offset is printed beside the trimmed one and gates nothing. signoff ends SIGNOFF OPEN for the channel, because the rows of the model, the logic and the flow are not built yet. They stand in signoff/pending, with the datasheet and the two faults that come with them, the known answer (below), the crossings and the run-time budget.
 
 ## Offset measurement
 

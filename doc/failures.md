@@ -106,7 +106,9 @@ The first channel ran 60 us in 200 to 240 s with its inputs driven directly, and
 
 The first full CI run on this 8-core machine took 1966 s of wall time and 144 CPU minutes for all benches at all corners, three mismatch samples of the channel at each corner and the tests. About 20 minutes of the wall time was ocp_block at ss_hot under gear. With ocp_block on trap the next run took 1686 s and 151 CPU minutes, with ocp_block at ss_hot the last run to finish at about 13 minutes. The limit is 200 CPU minutes, so a 2-core machine would need about 75 minutes. After the ocp bench gained its slow ramp, CI took 1496 s and 128 CPU minutes, with the power bench at tt running at 1.7 s per simulated us (8.97 iterations per point), the channel bench at 1.1 to 1.2 (7.0 to 7.1), and ocp_block at ss_hot the last run, at 11 minutes. With pwm_comparator and deadtime_gen extracted, their own configurations run after the channel's, and ocp_block's 2 ohm gate drive, CI took 1919 s and 166 CPU minutes. The power bench ran at 2.6 s per simulated us at tt (8.8 iterations per point) and the channel bench at 2.1 (6.9), eight runs on eight cores. With the drawn cells' configurations run beside the channel's, the next CI run took 1534 s and 142 CPU minutes, with the channel bench at 1.6 s per simulated us at tt.
 
-With the edge grid, the offset windows in Run and the signal case with its known answer, CI at commit ad1dbd0 took 4197 s of wall time and 262 CPU minutes, over the limit of 200, with the channel's runs four at a time. A channel run took 590 to 930 s for 392 us, power 500 to 540 s and channel_signal 780 to 840 s. The machine slowed during that run: the same channel runs had taken 550 to 620 s earlier in the day, and a fixed 25 us channel deck took 13.7 s alone then and 17.2 s near the end. The run_time item in signoff/pending stands open.
+With the edge grid, the offset windows in Run and the signal case with its known answer, CI at commit ad1dbd0 took 4197 s of wall time and 262 CPU minutes, over the limit of 200, with the channel's runs four at a time. A channel run took 590 to 930 s for 392 us, power 500 to 540 s and channel_signal 780 to 840 s. The machine slowed during that run: the same channel runs had taken 550 to 620 s earlier in the day, and a fixed 25 us channel deck took 13.7 s alone then and 17.2 s near the end. The run_time item in signoff/pending stood open.
+
+Three changes then cut the CPU time. The channel harness solves with KLU (whole-channel run time, above), the known answer runs outside CI (`make known-answer`), which shortens channel_signal from 426 to 258 us, and the deadtime bench sets a maximum step of 0.25 ns, where it had used its 0.1 ns print step (128 s at tt, now 55 s, every dead time within 0.1 ns). CI at commit aad9856, with seven channel runs at a time and two runs of the crossings on the machine, took 1968 s of wall time and 182 CPU minutes. A channel run took 620 to 809 s, power 390 to 424 s, channel_signal 237 to 268 s, ocp 178 to 201 s and deadtime 80 to 100 s. At tt the channel bench ran at 1.9 to 1.95 CPU s per simulated us (5.3 to 5.5 Newton iterations a point), and 1.3 to 1.4 in a `signoff sim` of all 12 channel runs with fewer runs beside them. The plan's 1.5 s per us is therefore met only on a quiet machine, and the 30 minutes of wall time were missed by 3 minutes.
 
 ## Channel run stopped in the trimmed window
 
