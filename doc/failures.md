@@ -243,3 +243,11 @@ In `make crossings`, ocp_block with the old ocp_sense never tripped on a crossin
 
 - Cause: the hold switch MH opens only once gp reaches about 1.1 V, which at 3.0 V is about 60% of the HS overdrive. The sense current has fallen by then, and mg drops 6 to 9 mV (about 3.5% of trip), more than the 2% lean toward trip.
 - Fix: a 5 pF MIM (CMD) on md. The mg step is now 0.2 to 2.5 mV at every corner. At the CI corners trip_a moves by less than 0.1 mA and the ocp response grows by 0.7 to 4.3 ns. The crossings meet ocp_late_trip (at most 87.4 ns) and ocp_no_false_trip at all twelve corners (doc/crossings.md).
+
+## Trim step over the limit at ff_hot_3v0
+
+In `make crossings` at commit 2c3733b the comparator bench on the extracted pwm_comparator gave a trim step of 1.327 mV at ff_hot_3v0, against 0.75 to 1.25 mV. Every other crossing gave 0.815 to 1.231 mV. At the load one step is 2.8 mV there, so the offset row keeps its margin.
+
+- Cause: the DAC units mirror a fixed share of the 10 uA bias (XMBD into 42 reference units), while the input pair's transconductance falls when hot. The step grows from 0.945 mV at ff_cold_3v0 to 1.327 mV at ff_hot_3v0, and 3.0 V adds 4 to 10% against 5.5 V. CI has no fast and hot corner.
+- Not fixed yet. 45 reference units instead of 42 would give about 0.76 to 1.24 mV over the crossings, which leaves little margin at either end. A unit current that tracks the pair's transconductance would remove the temperature term. Either is a change to the drawn cell, and the item stands in signoff/pending.
+
