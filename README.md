@@ -16,7 +16,7 @@ A fully differential preamplifier (gain 2) feeds two PWM comparators, one for ea
 
 ## Results
 
-The figures below come from `signoff run signoff/denbtl.toml` as run by `.ci/run` on a clean clone at commit aad9856 (1968 s of wall time and 182 CPU minutes on 8 cores, with two other ngspice runs on the machine), with cal_ctrl co-simulated from its RTL in every channel bench. In the From column, "extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic, and "schematic" means that the bench holds no drawn block. signoff prints "met on the schematic" for every row of this configuration, because its other blocks are not drawn.
+The figures below come from `signoff run signoff/denbtl.toml` as run by `.ci/run` on a clean clone at commit 9205ab7 (1514 s of wall time and 178 CPU minutes on 8 cores; the run at aad9856 gave the same figures), with cal_ctrl co-simulated from its RTL in every channel bench. In the From column, "extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic, and "schematic" means that the bench holds no drawn block. signoff prints "met on the schematic" for every row of this configuration, because its other blocks are not drawn.
 
 | Row | Limit | Value | Corner | From | Bench |
 |---|---|---|---|---|---|

@@ -108,7 +108,7 @@ The first full CI run on this 8-core machine took 1966 s of wall time and 144 CP
 
 With the edge grid, the offset windows in Run and the signal case with its known answer, CI at commit ad1dbd0 took 4197 s of wall time and 262 CPU minutes, over the limit of 200, with the channel's runs four at a time. A channel run took 590 to 930 s for 392 us, power 500 to 540 s and channel_signal 780 to 840 s. The machine slowed during that run: the same channel runs had taken 550 to 620 s earlier in the day, and a fixed 25 us channel deck took 13.7 s alone then and 17.2 s near the end. The run_time item in signoff/pending stood open.
 
-Three changes then cut the CPU time. The channel harness solves with KLU (whole-channel run time, above), the known answer runs outside CI (`make known-answer`), which shortens channel_signal from 426 to 258 us, and the deadtime bench sets a maximum step of 0.25 ns, where it had used its 0.1 ns print step (128 s at tt, now 55 s, every dead time within 0.1 ns). CI at commit aad9856, with seven channel runs at a time and two runs of the crossings on the machine, took 1968 s of wall time and 182 CPU minutes. A channel run took 620 to 809 s, power 390 to 424 s, channel_signal 237 to 268 s, ocp 178 to 201 s and deadtime 80 to 100 s. At tt the channel bench ran at 1.9 to 1.95 CPU s per simulated us (5.3 to 5.5 Newton iterations a point), and 1.3 to 1.4 in a `signoff sim` of all 12 channel runs with fewer runs beside them. The plan's 1.5 s per us is therefore met only on a quiet machine, and the 30 minutes of wall time were missed by 3 minutes.
+Three changes then cut the CPU time. The channel harness solves with KLU (whole-channel run time, above), the known answer runs outside CI (`make known-answer`), which shortens channel_signal from 426 to 258 us, and the deadtime bench sets a maximum step of 0.25 ns, where it had used its 0.1 ns print step (128 s at tt, now 55 s, every dead time within 0.1 ns). CI at commit aad9856, with seven channel runs at a time and two runs of the crossings on the machine, took 1968 s of wall time and 182 CPU minutes. A channel run took 620 to 809 s, power 390 to 424 s, channel_signal 237 to 268 s, ocp 178 to 201 s and deadtime 80 to 100 s. At tt the channel bench ran at 1.9 to 1.95 CPU s per simulated us (5.3 to 5.5 Newton iterations a point), and 1.3 to 1.4 in a `signoff sim` of all 12 channel runs with fewer runs beside them. The plan's 1.5 s per us is therefore met only on a quieter machine. With eight channel runs at a time and the machine otherwise idle, CI at commit 9205ab7 took 1514 s of wall time and 178 CPU minutes, with the same figures, and the channel bench at tt ran at 1.72 to 1.91 CPU s per simulated us.
 
 ## Channel run stopped in the trimmed window
 
