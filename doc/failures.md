@@ -129,7 +129,7 @@ The known answer checks the load voltage at 2 mV differential input against the 
 | signoff sim at commit fccb9f7, as CI, KLU, and `make known-answer` at 9ee0077 | -0.09 mV | -1.02 mV | 0.45 ns |
 | a copy of sample 2's deck from `make known-answer` at 9ee0077 with the fine marks every 1 ns and 0.5 ns ramps | | -0.81 mV | 0.35 ns |
 
-- In the last run sample 2's load voltage rose by 8.19 mV for 1.99 mV at the pins (4.12 V/V), against 4.63 V/V from 0 to 20 mV. Sample 1 gave 4.63 V/V over both spans. Its trimmed offset is -2.19 mV, so its small window starts 2 mV from zero output, while sample 2 starts at 0.005 mV.
+- In `make known-answer` at 9ee0077 sample 2's load voltage rose by 8.19 mV for 1.99 mV at the pins (4.12 V/V), against 4.63 V/V from 0 to 20 mV. Sample 1 gave 4.63 V/V over both spans. Its trimmed offset is -2.19 mV, so its small window starts 2 mV from zero output, while sample 2 starts at 0.005 mV.
 - In the two runs with signed figures sample 2 reads -1.25 and -1.02 mV with different time points and solvers, and every edge spanned by at most 0.50 ns. The spread between runs, up to 0.7 mV, is as large as the miss itself. With the fine marks twice as dense, sample 2 still read -0.81 mV and a gain of 4.23 V/V over the first 2 mV against 4.64 V/V to 20 mV (282,000 iterations, 725 s). What we read is a lower gain within a few mV of zero output. There each coil current reverses in every period, and whether an edge is switched soft or hard depends on tens of mA of common-mode current (gain taken near zero input, above), which is the likely cause. It was not traced edge by edge. The common-mode ring of the bench load was 1.4 to 24 mA in the trimmed windows of the channel runs.
 - Not fixed. The check now runs outside CI in `make known-answer` (recorded runs), and its item stays in signoff/pending with the figures above. A known answer that isolates the simulator's error from the channel's own small-signal behaviour would need the channel's transfer through zero, which was not run.
 
