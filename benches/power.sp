@@ -111,7 +111,10 @@ let supply_current_plain_ma = 1e3 * (vdd5_mean / idle_vdd5 + ew_mean18 / idle_vd
 meas tran vload_step avg vload from=172.86u to=201.43u
 meas tran vin_step avg vin from=172.86u to=201.43u
 let gain_vv = (vload_step - vload_zero) / (vin_step - vin_zero)
-let load_target = 2 * supply_v / 5
+let load_target = 2
+if supply_v < 5
+  let load_target = 2 * supply_v / 5
+end
 let step_to_target = (load_target - vload_step) / gain_vv
 echo "supply_current_ma = $&supply_current_ma"
 echo "supply_current_plain_ma = $&supply_current_plain_ma"
