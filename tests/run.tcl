@@ -140,6 +140,26 @@ if {[catch {exec tclsh [file join $root tools merge_parallel.tcl] $missing [file
     puts "FAIL  merge of a missing netlist wrote a netlist"
 }
 
+# SUITES OF THE SCRIPTS
+# Each tests/NAME.test.tcl runs in this interpreter and reports every case
+# through tally, with root and work as above.
+proc tally {ok name why} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "pass  $name"
+    } else {
+        incr failed
+        puts "FAIL  $name: $why"
+    }
+}
+
+foreach suite [lsort [glob -nocomplain -directory [file join $root tests] *.test.tcl]] {
+    if {[catch {source $suite} problem]} {
+        tally 0 [file tail $suite] "stopped: $problem"
+    }
+}
+
 if {$passed + $failed == 0} {
     puts "no test decks found"
     exit 1
