@@ -73,6 +73,12 @@ test:
 clean:
 	rm -rf build/xschem build/cosim build/tests build/layout build/pex
 
+# OPENROAD FLOW
+# cal_ctrl through the stock flow to a routed layout, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl
+
 # RECORDED RUNS OUTSIDE CI
 .PHONY: inrush vdd18-late reset-run input-vcvs input-direct input-arrangement
 inrush vdd18-late reset-run input-vcvs input-direct: all
