@@ -36,6 +36,8 @@ module cal_ctrl (
   logic       rst_sync_n;
   logic [1:0] fault_sync;
   logic       trip;
+  logic       fault_edge;
+  logic       fault_level;
 
   // RESET SYNCHRONISER
   always_ff @(posedge clk or negedge rst_n)
@@ -45,12 +47,20 @@ module cal_ctrl (
   assign rst_sync_n = reset_sync[1];
 
   // FAULT LATCH
-  // Set straight from the comparators, with no clock in the path to bridge_en.
+  // An edge of trip sets fault_edge, with no clock in the path to bridge_en.
+  // A trip that is already high when reset is released makes no edge, so
+  // fault_level takes the level at the next clock.
   assign trip = ocp_a | ocp_b;
 
   always_ff @(posedge trip or negedge rst_n)
-    if (!rst_n) fault <= 1'b0;
-    else        fault <= 1'b1;
+    if (!rst_n) fault_edge <= 1'b0;
+    else        fault_edge <= 1'b1;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)    fault_level <= 1'b0;
+    else if (trip) fault_level <= 1'b1;
+
+  assign fault = fault_edge | fault_level;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) fault_sync <= 2'b00;
