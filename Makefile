@@ -30,6 +30,28 @@ build/cosim:
 
 all: build/cosim/cal_ctrl.vvp
 
+# CHANNEL MODEL
+# The same sources run in Icarus and in Verilator. The model's integration
+# step assigns blocking in edge-triggered processes on purpose, so BLKSEQ is
+# off, and the run's unread model outputs are left open (PINCONNECTEMPTY).
+MODEL := rtl/cal_ctrl.sv model/denbtl_model.sv model/model_run.sv
+VERILATOR_FLAGS := --binary --timing -O2 -Wall -Wno-BLKSEQ -Wno-PINCONNECTEMPTY -Wno-ZERODLY
+
+.PHONY: model
+model: build/model/model_run.vvp build/model/model_run
+
+build/model/model_run.vvp: $(MODEL) | build/model
+	iverilog -g2012 -Wall -o $@ $(MODEL)
+
+build/model/model_run: $(MODEL) | build/model
+	verilator $(VERILATOR_FLAGS) --top-module model_run -Mdir build/model/verilator -o ../model_run $(MODEL) \
+	  >build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+
+build/model:
+	mkdir -p $@
+
+all: model
+
 # LAYOUT
 # Each script in layout/ draws one cell and writes CELL.gds in the folder that it runs in.
 # The procedures that the scripts share are in layout/lib, which is not a cell.
@@ -71,7 +93,7 @@ test:
 	tclsh tests/run.tcl
 
 clean:
-	rm -rf build/xschem build/cosim build/tests build/layout build/pex
+	rm -rf build/xschem build/cosim build/tests build/layout build/pex build/model build/flow
 
 # OPENROAD FLOW
 # cal_ctrl through the stock flow to a routed layout, timed at the slow and fast corners
