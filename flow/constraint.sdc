@@ -50,8 +50,9 @@ set_output_delay 0.0 -clock clk [get_ports {bridge_en fault}]
 # latch's clock pin included
 set_max_delay 10.0 -from [get_clocks trip] -to [get_ports {bridge_en fault}]
 
-# The latch output is taken into clk by fault_sync, a two-flop synchroniser.
-# Its delay keeps a bound, and hold has no meaning between the two clocks.
+# The latch output is taken into clk by fault_sync, a two-flop synchroniser,
+# and trip itself by fault_level. Both keep a delay bound, and hold has no
+# meaning between the two clocks.
 set_max_delay 10.0 -from [get_clocks trip] -to [get_clocks clk] -ignore_clock_latency
 set_false_path -hold -from [get_clocks trip]
 
