@@ -28,6 +28,12 @@ einn inn_src cm_in dp2 cm_in -0.5
 .save v(outp_load) v(outn_load) v(vdd5) v(vdd18) i(vdd5) i(vdd18) v(cm_in) v(dp2)
 + i(lcoil_p) i(lcoil_n) v(fault) v(xdut.in_short) v(xdut.bridge_en) v(xdut.tri) v(xdut.vcm)
 .csparam supply_v = {vdd}
+
+* LOAD VOLTAGE OF WINDOW 3
+* 2 V is the efficiency row's point. The efficiency curve of the datasheet
+* runs this bench at other levels (make efficiency-sweep).
+.param load_level = 2
+.csparam load_level_set = {load_level}
 .control
 
 * LOW SUPPLY
@@ -111,9 +117,9 @@ let supply_current_plain_ma = 1e3 * (vdd5_mean / idle_vdd5 + ew_mean18 / idle_vd
 meas tran vload_step avg vload from=172.86u to=201.43u
 meas tran vin_step avg vin from=172.86u to=201.43u
 let gain_vv = (vload_step - vload_zero) / (vin_step - vin_zero)
-let load_target = 2
+let load_target = load_level_set
 if supply_v < 5
-  let load_target = 2 * supply_v / 5
+  let load_target = load_level_set * supply_v / 5
 end
 let step_to_target = (load_target - vload_step) / gain_vv
 echo "supply_current_ma = $&supply_current_ma"
