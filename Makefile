@@ -101,6 +101,12 @@ clean:
 flow:
 	tclsh flow/run.tcl
 
+# LOGIC BENCH
+# cal_ctrl against the channel model in Icarus and Verilator, and its reset test
+.PHONY: logic
+logic:
+	tclsh verif/logic.tcl
+
 # RECORDED RUNS OUTSIDE CI
 .PHONY: inrush vdd18-late reset-run input-vcvs input-direct input-arrangement
 inrush vdd18-late reset-run input-vcvs input-direct: all
