@@ -1,6 +1,7 @@
 denbtl channel: output offset in Run before and after trim, and calibration time
 
 .include $ROOT/benches/harness/channel.inc
+.include $ROOT/spice/cal_ctrl_cosim.spice
 .include $ROOT/benches/harness/edge_grid.inc
 
 * SEQUENCE

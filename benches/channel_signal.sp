@@ -1,6 +1,7 @@
 denbtl channel: trimmed offset with a signal present during calibration, and a known small input
 
 .include $ROOT/benches/harness/channel.inc
+.include $ROOT/spice/cal_ctrl_cosim.spice
 .include $ROOT/benches/harness/edge_grid.inc
 
 * SEQUENCE

@@ -3,6 +3,7 @@ denbtl ocp: trip level and response with a load terminal shorted to ground
 * Both bridge sides, the channel's bias_gen and cal_ctrl (co-simulated).
 * outp_load is shorted to ground through 50 mohm.
 .include $ROOT/spice/channel.spice
+.include $ROOT/spice/cal_ctrl_cosim.spice
 
 * SUPPLIES AND REFERENCES
 vdd5 vdd5 0 {vdd}

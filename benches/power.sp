@@ -1,6 +1,7 @@
 denbtl power: idle supply current, DC gain and efficiency at 2 V across the load
 
 .include $ROOT/benches/harness/channel.inc
+.include $ROOT/spice/cal_ctrl_cosim.spice
 
 * SEQUENCE
 * Reset released at 2 us with cal_en low, so the trims stay at mid code. The

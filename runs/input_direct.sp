@@ -1,6 +1,7 @@
 denbtl recorded run: power bench's first pass, inputs from independent sources on the common mode
 
 .include $ROOT/benches/harness/channel.inc
+.include $ROOT/spice/cal_ctrl_cosim.spice
 
 * INPUT, EACH PIN FROM ITS OWN SOURCE
 vcm_in cm_in 0 1.5

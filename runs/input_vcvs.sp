@@ -1,6 +1,7 @@
 denbtl recorded run: power bench's first pass, inputs through a 0 V source and VCVS of gain +-0.5
 
 .include $ROOT/benches/harness/channel.inc
+.include $ROOT/spice/cal_ctrl_cosim.spice
 
 * INPUT, AS IN THE POWER BENCH
 vcm_in cm_in 0 1.5

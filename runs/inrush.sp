@@ -1,6 +1,7 @@
 denbtl recorded run: inrush from 0 V with full-scale input at start
 
 .include $ROOT/benches/harness/channel.inc
+.include $ROOT/spice/cal_ctrl_cosim.spice
 
 * SEQUENCE
 * Reset released at 2 us with cal_en high. The bridge starts at about 68.6 us in

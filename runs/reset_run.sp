@@ -1,6 +1,7 @@
 denbtl recorded run: reset asserted for 1 us during Run, then a second calibration
 
 .include $ROOT/benches/harness/channel.inc
+.include $ROOT/spice/cal_ctrl_cosim.spice
 
 * SEQUENCE
 * Reset released at 2 us with cal_en high. Calibration ends at about 57.1 us, the

@@ -1,6 +1,7 @@
 denbtl recorded run: VDD18 rising 20 us after VDD5
 
 .include $ROOT/benches/harness/channel.inc
+.include $ROOT/spice/cal_ctrl_cosim.spice
 
 * SUPPLIES
 * VDD5 ramps from 0 V in 5 us and VDD18 from 20 us to 21 us. The harness

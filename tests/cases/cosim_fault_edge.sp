@@ -20,6 +20,7 @@ co-simulated cal_ctrl: time points at the fault latch's input edge
 .csparam logic_level = {vdd_logic}
 .model cal_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cal_ctrl.vvp"] delay=1n
 .include $ROOT/spice/channel.spice
+.include $ROOT/spice/cal_ctrl_cosim.spice
 vdd18 vdd18 0 {vdd_logic}
 vss vss 0 0
 vclk clk 0 0
