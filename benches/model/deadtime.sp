@@ -2,8 +2,8 @@
 
 * SUPPLIES
 * The run starts from zero with the coil currents set, and the supplies rise over
-* 20 ns. Stepping every node from zero to full supply at once costs ten times
-* the Newton iterations of the whole run.
+* 20 ns. Stepping every node from zero to full supply at once costs several
+* times the Newton iterations of the rest of the run.
 vdd5 vdd5 0 pwl(0 0 20n {vdd})
 vdd18 vdd18 0 pwl(0 0 20n {vdd_logic})
 vss vss 0 0
@@ -79,6 +79,9 @@ if current_low < 0.1 or current_high > -0.1
   quit 1
 end
 
+* EDGES
+* LS is on at dt_from, so of each side's two edges the first is HS turn-on and
+* the second, left in dt_ns, LS turn-on.
 let dt_swing = v(vdd5)[length(time) - 1]
 let dt_from = 0.15u
 let dt_edges = 1
