@@ -150,6 +150,27 @@ crossings: all
 	  --out build/crossings/channel || status=1; \
 	exit $$status
 
+# DATASHEET CURVES
+# The efficiency sweep on the transistors, the model at tt for THD+N, one PWM
+# period, and the offsets and dead times of a whole sign-off run of the
+# channel, which is made here when build/signoff/denbtl has none.
+PLOT_RUNS := build/plots
+
+.PHONY: plots efficiency-sweep plot-runs
+efficiency-sweep: all
+	signoff sim signoff/denbtl.toml power --at load_level=0.5,1,1.5,2,2.5 --corner tt -j 5 \
+	  --out $(PLOT_RUNS)/efficiency
+
+plot-runs: all
+	signoff sim signoff/denbtl.toml model --corner tt --out $(PLOT_RUNS)/model
+	signoff sim runs/recorded.toml pwm_period --corner tt --out $(PLOT_RUNS)/pwm
+
+build/signoff/denbtl/report.json: | all
+	signoff run signoff/denbtl.toml -j 8
+
+plots: efficiency-sweep plot-runs build/signoff/denbtl/report.json pictures
+	tclsh tools/plots.tcl
+
 # LAYOUT PICTURES IN DOC
 .PHONY: pictures
 pictures: $(LAYOUTS)

@@ -1,5 +1,6 @@
 * CHANNEL UNDER TEST WITH ITS SUPPLIES, CLOCK AND BENCH LOAD
-* The bench that includes this sets rst_src, cal_src, inp_src and inn_src.
+* The bench that includes this sets rst_src, cal_src, inp_src and inn_src,
+* and includes spice/cal_ctrl_cosim.spice or defines its own cal_ctrl_cosim.
 
 .include $ROOT/spice/channel.spice
 

@@ -1,0 +1,160 @@
+#!/usr/bin/env tclsh
+# Datasheet curves from the runs that `make plots` makes: tclsh tools/plots.tcl
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches measure record.tcl]
+set plots [file join $root build plots]
+set signoff_runs [file join $root build signoff denbtl spec]
+set doc [file join $root doc]
+
+proc fail {message} {
+    puts stderr "plots: $message"
+    exit 1
+}
+
+# Every "name = number" line of a run's log, as lists
+proc log_figures {log} {
+    if {![file readable $log]} { fail "$log is missing" }
+    set handle [open $log]
+    set found [dict create]
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$} $line -> name value]
+            && [string is double -strict $value]} {
+            dict lappend found $name $value
+        }
+    }
+    close $handle
+    return $found
+}
+
+proc one {figures name log} {
+    if {![dict exists $figures $name]} { fail "$log printed no $name" }
+    return [lindex [dict get $figures $name] end]
+}
+
+proc write_data {path rows} {
+    set handle [open $path w]
+    foreach row $rows { puts $handle [join $row " "] }
+    close $handle
+}
+
+proc gnuplot {script} {
+    if {[catch {exec gnuplot << $script} problem]} { fail "gnuplot: $problem" }
+}
+
+set style {
+set terminal pngcairo noenhanced size 640,400 font "sans,10"
+set grid
+set key top left
+}
+
+# EFFICIENCY AGAINST OUTPUT POWER
+set rows {}
+foreach log [glob -nocomplain [file join $plots efficiency spec power * run.log]] {
+    set figures [log_figures $log]
+    set volts [one $figures load_v $log]
+    lappend rows [list [expr {1e3 * $volts * $volts / 8.0}] [one $figures efficiency_pct $log]]
+}
+if {[llength $rows] < 3} { fail "fewer than three efficiency runs in $plots/efficiency" }
+write_data [file join $plots efficiency.dat] [lsort -real -index 0 $rows]
+gnuplot "$style
+set output '[file join $doc efficiency.png]'
+set xlabel 'Output power into 8 ohm (mW)'
+set ylabel 'Efficiency (%)'
+set yrange \[0:100\]
+plot '[file join $plots efficiency.dat]' using 1:2 with linespoints lw 2 pt 7 title 'tt, transistors, DC input'"
+
+# THD+N AGAINST OUTPUT POWER
+# The model at tt, with the parameters that its bench took from the block runs
+set model_run [file join $plots model spec model tt]
+set params [file join $model_run model.params]
+if {![file readable $params]} { fail "$params is missing" }
+set gain [one [log_figures [file join $model_run run.log]] gain_verilator_vv [file join $model_run run.log]]
+set noise [expr {1e-6 * [one [log_figures [file join $model_run run.log]] noise_load_uvrms [file join $model_run run.log]]}]
+set rows {}
+foreach milliwatts {10 25 50 100 250 500 700} {
+    set amplitude [expr {sqrt(2.0 * 8.0 * 1e-3 * $milliwatts) / $gain}]
+    set record [file join $plots thd_$milliwatts.rec]
+    if {[catch {exec [file join $root build model model_run] +params=$params +record=$record \
+            +mode=sine +amplitude=$amplitude +frequency=1e3 +periods=3} problem]} {
+        fail "model run at $milliwatts mW: $problem"
+    }
+    set result [record_thd_n [record_read $record] 1e3 2 $noise]
+    set power [expr {1e3 * pow([dict get $result fundamental_vrms], 2) / 8.0}]
+    lappend rows [list $power [dict get $result thd_n_pct]]
+}
+write_data [file join $plots thd_n.dat] $rows
+gnuplot "$style
+set output '[file join $doc thd_n.png]'
+set logscale x
+set xlabel 'Output power into 8 ohm (mW)'
+set ylabel 'THD+N, 20 Hz to 20 kHz (%)'
+set yrange \[0:*\]
+plot '[file join $plots thd_n.dat]' using 1:2 with linespoints lw 2 pt 7 title 'tt, model, 1 kHz, noise from .noise', \
+     3 with lines dt 2 lc rgb 'red' title 'limit at 250 mW'"
+
+# OFFSET BEFORE AND AFTER TRIM
+set rows {}
+set index 0
+foreach folder [lsort [glob -nocomplain -type d [file join $signoff_runs channel *]]] {
+    set log [file join $folder run.log]
+    set figures [log_figures $log]
+    incr index
+    lappend rows [list $index [file tail $folder] [one $figures offset_untrimmed_mv $log] \
+        [one $figures offset_trimmed_mv $log]]
+}
+if {[llength $rows] < 4} { fail "fewer than four channel runs in $signoff_runs/channel" }
+write_data [file join $plots offset.dat] $rows
+gnuplot "$style
+set output '[file join $doc offset.png]'
+set logscale y
+set xtics rotate by 45 right
+set ylabel 'Output offset magnitude (mV)'
+set xrange \[0:[expr {$index + 1}]\]
+set key top right
+plot '[file join $plots offset.dat]' using 1:3:xtic(2) with points pt 7 ps 1.5 title 'before trim', \
+     '' using 1:4 with points pt 5 ps 1.5 title 'after trim', \
+     10 with lines dt 2 lc rgb 'red' title 'limit after trim'"
+
+# DEAD TIME OVER CORNERS
+set rows {}
+set index 0
+foreach folder [lsort [glob -nocomplain -type d [file join $signoff_runs deadtime *]]] {
+    set log [file join $folder run.log]
+    set figures [log_figures $log]
+    if {![dict exists $figures dead_time_ns]} { fail "$log printed no dead_time_ns" }
+    incr index
+    foreach value [dict get $figures dead_time_ns] {
+        lappend rows [list $index [file tail $folder] $value]
+    }
+}
+if {$index < 4} { fail "fewer than four deadtime runs in $signoff_runs/deadtime" }
+write_data [file join $plots dead_time.dat] $rows
+gnuplot "$style
+set output '[file join $doc dead_time.png]'
+set ylabel 'Dead time (ns)'
+set xrange \[0.5:[expr {$index + 0.5}]\]
+set yrange \[0:30\]
+set key bottom right
+plot '[file join $plots dead_time.dat]' using 1:3:xtic(2) with points pt 7 ps 1.2 title 'every edge, extracted deadtime_gen', \
+     8 with lines dt 2 lc rgb 'red' title 'limits', 25 with lines dt 2 lc rgb 'red' notitle"
+
+# TRIANGLE AND PWM OVER ONE PERIOD
+set pwm_run [file join $plots pwm spec pwm_period tt]
+set waveform [file join $pwm_run waveform.dat]
+if {![file readable $waveform]} { fail "$waveform is missing" }
+set figures [log_figures [file join $pwm_run run.log]]
+set from [one $figures window_us $pwm_run]
+set to [expr {$from + [one $figures period_us $pwm_run]}]
+gnuplot "$style
+set output '[file join $doc pwm_period.png]'
+set xlabel 'Time (us)'
+set ylabel 'Volts'
+set xrange \[$from:$to\]
+set key outside bottom center horizontal
+plot '$waveform' using (\$1*1e6):2 with lines lw 2 title 'tri', \\
+     '' using (\$1*1e6):4 with lines title 'outp_pre', \\
+     '' using (\$1*1e6):6 with lines title 'outn_pre', \\
+     '' using (\$1*1e6):(\$8+3.0) with lines title 'pwm_a + 3 V', \\
+     '' using (\$1*1e6):10 with lines title 'pwm_b'"
+
+puts "plots: doc/efficiency.png doc/thd_n.png doc/offset.png doc/dead_time.png doc/pwm_period.png"
