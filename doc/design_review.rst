@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Reset from Run left the triangle up to 1 V from VCM and the first search decision of A was wrong.
      - Serious
      - Hold shorts the integrating capacitor and freezes the servo.
-     - triangle bench hold error, recorded reset-during-run run (both calibrations give the same codes, triangle within 0.11 mV of VCM at the first decision). The logic bench is not built yet.
+     - triangle bench hold error, recorded reset-during-run run (both calibrations give the same codes, triangle within 0.11 mV of VCM at the first decision). The logic bench resets cal_ctrl in Settle, both searches and Run against the model, and each next calibration gives the model's codes again.
    * - 6
      - Release at a clock edge with a full first ramp starts the triangle half an amplitude off centre.
      - Serious

@@ -68,10 +68,10 @@ plot '[file join $plots efficiency.dat]' using 1:2 with linespoints lw 2 pt 7 ti
 set model_run [file join $plots model spec model tt]
 set params [file join $model_run model.params]
 if {![file readable $params]} { fail "$params is missing" }
-set gain [one [log_figures [file join $model_run run.log]] gain_verilator_vv [file join $model_run run.log]]
-set noise [expr {1e-6 * [one [log_figures [file join $model_run run.log]] noise_load_uvrms [file join $model_run run.log]]}]
+set gain [one [log_figures [file join $model_run command.log]] gain_verilator_vv [file join $model_run command.log]]
+set noise [expr {1e-6 * [one [log_figures [file join $model_run command.log]] noise_load_uvrms [file join $model_run command.log]]}]
 set rows {}
-foreach milliwatts {10 25 50 100 250 500 700} {
+foreach milliwatts {5 10 20 30 40 50 70 100 150 250 400 550 700} {
     set amplitude [expr {sqrt(2.0 * 8.0 * 1e-3 * $milliwatts) / $gain}]
     set record [file join $plots thd_$milliwatts.rec]
     if {[catch {exec [file join $root build model model_run] +params=$params +record=$record \
@@ -90,7 +90,9 @@ set xlabel 'Output power into 8 ohm (mW)'
 set ylabel 'THD+N, 20 Hz to 20 kHz (%)'
 set yrange \[0:*\]
 plot '[file join $plots thd_n.dat]' using 1:2 with linespoints lw 2 pt 7 title 'tt, model, 1 kHz, noise from .noise', \
-     3 with lines dt 2 lc rgb 'red' title 'limit at 250 mW'"
+     '-' using 1:2 with points pt 9 ps 2 lc rgb 'red' title 'limit, at 250 mW only'
+250 3
+e"
 
 # OFFSET BEFORE AND AFTER TRIM
 set rows {}
@@ -107,6 +109,7 @@ write_data [file join $plots offset.dat] $rows
 gnuplot "$style
 set output '[file join $doc offset.png]'
 set logscale y
+set yrange \[0.1:1000\]
 set xtics rotate by 45 right
 set ylabel 'Output offset magnitude (mV)'
 set xrange \[0:[expr {$index + 1}]\]
@@ -151,10 +154,10 @@ set xlabel 'Time (us)'
 set ylabel 'Volts'
 set xrange \[$from:$to\]
 set key outside bottom center horizontal
-plot '$waveform' using (\$1*1e6):2 with lines lw 2 title 'tri', \\
-     '' using (\$1*1e6):4 with lines title 'outp_pre', \\
-     '' using (\$1*1e6):6 with lines title 'outn_pre', \\
-     '' using (\$1*1e6):(\$8+3.0) with lines title 'pwm_a + 3 V', \\
-     '' using (\$1*1e6):10 with lines title 'pwm_b'"
+plot '$waveform' using (\$1*1e6):2 with lines lw 2 lc rgb '#6a3d9a' title 'tri', \\
+     '' using (\$1*1e6):4 with lines lw 2 lc rgb '#1f78b4' title 'outp_pre', \\
+     '' using (\$1*1e6):6 with lines lw 2 lc rgb '#33a02c' title 'outn_pre', \\
+     '' using (\$1*1e6):(\$8+3.0) with lines lw 2 lc rgb '#ff7f00' title 'pwm_a + 3 V', \\
+     '' using (\$1*1e6):10 with lines lw 2 lc rgb '#e31a1c' title 'pwm_b'"
 
 puts "plots: doc/efficiency.png doc/thd_n.png doc/offset.png doc/dead_time.png doc/pwm_period.png"

@@ -16,43 +16,39 @@ A fully differential preamplifier (gain 2) feeds two PWM comparators, one for ea
 
 ## Results
 
-The figures below come from `signoff run signoff/denbtl.toml` as run by `.ci/run` on a clean clone at commit 9205ab7 (1514 s of wall time and 178 CPU minutes on 8 cores; the run at aad9856 gave the same figures), with cal_ctrl co-simulated from its RTL in every channel bench. In the From column, "extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic, and "schematic" means that the bench holds no drawn block. signoff prints "met on the schematic" for every row of this configuration, because its other blocks are not drawn.
+Only `signoff run` ending in SIGNOFF PASS is signed off. The figures below come from one `signoff run signoff/denbtl.toml` at commit 871f4a7, which ended in SIGNOFF PASS with its three planted faults caught, and doc/datasheet.md gives the same table with every row, the curves and the model. In the From column, "extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic, and "schematic" means that the bench holds no drawn block. signoff prints "met on the schematic" for these rows, because the other blocks are not drawn.
 
-| Row | Limit | Value | Corner | From | Bench |
+| Row | Limit | Value | Worst at | From | Bench |
 |---|---|---|---|---|---|
-| Efficiency at 2 V across 8 ohm | at least 75 % | 86.9 % (89.1 % at its best corner) | ss_hot | extracted | power |
-| Dead time, every edge | 8 to 25 ns | 11.05 to 22.12 ns | ss_cold | extracted | deadtime |
-| Offset after trim in Run, 3 mismatch samples | at most 10 mV | 0.17 to 2.04 mV | tt sample 1 | extracted | channel |
-| Calibration time | at most 100 us | 55.1 us | every corner | extracted | channel |
+| Efficiency at 2 V across 8 ohm | at least 75 % | 86.9 % | ss_hot | extracted | power |
+| Dead time, every edge | 8 to 25 ns | 11.05 to 22.12 ns | ff_cold, ss_cold | extracted | deadtime |
+| Offset after trim in Run, 3 mismatch samples | at most 10 mV | 2.04 mV | tt sample 1 | extracted | channel |
+| Calibration time | at most 100 us | 55.14 us | every corner | extracted | channel |
 | Overcurrent trip level | 1.0 to 1.6 A | 1.313 to 1.326 A | ss_cold | extracted | ocp |
 | Overcurrent response | at most 1000 ns | 91.5 ns | ss_hot | extracted | ocp |
+| THD+N at 250 mW, 1 kHz | at most 3 % | 1.19 % | tt | model | model |
 | Supply current, no signal | at most 9 mA | 4.69 mA | tt | extracted | power |
 | Gain at typical | 4.0 to 5.0 V/V | 4.63 V/V | tt | extracted | power |
 | Gain at every corner | 3.0 to 7.0 V/V | 3.58 to 5.83 V/V | ff_cold, ss_hot | extracted | power |
-| Preamplifier phase margin | at least 45 deg | 91.4 deg | ss_hot | extracted | preamp |
-| Preamplifier CMFB phase margin, double injection | at least 45 deg | 81.3 deg | ff_cold | extracted | preamp |
-| Integrator phase margin | at least 45 deg | 90.4 deg | ss_hot | extracted | triangle |
-| Triangle servo phase margin | at least 45 deg | 74.2 deg | ss_hot | extracted | triangle |
-| Sense-drain amplifier phase margin | at least 45 deg | 65.7 deg | ss_cold | schematic | ocp_loop |
+| Phase margins: preamp, CMFB, integrator, servo, sense amplifier | at least 45 deg | 91.4, 81.3, 90.4, 74.2, 65.7 deg | | extracted, ocp_loop schematic | preamp, triangle, ocp_loop |
+| Model gain against transistors | at most 0.3 dB | 0.10 to 0.21 dB | ss_hot | model and extracted | model |
+| Logic bench failures, Icarus and Verilator | none | 0 of 17,494 checks each | | RTL | logic |
+| Unknown outputs after reset | none | 0 | | RTL | logic |
+| Flow violations, setup and hold slack (5% derate) | none, at least 0 ns | 0, 6.78 ns, 0.142 ns | ss, ff | routed layout | flow |
+| Offset after trim with 0.3 V at the pins through calibration | at most 10 mV | 2.19 mV | tt sample 1 | extracted | channel_signal |
 | Longest step across a comparator edge, offset windows | at most 1 ns | 0.67 ns | ff_cold sample 1 | extracted | channel |
-| Offset after trim, 0.3 V at the pins through calibration | at most 10 mV | 2.19 mV | tt sample 1 | extracted | channel_signal |
-| Trim code change from that signal | none | none | tt, 2 samples | extracted | channel_signal |
-| Late-crossing trip, 5 to 200 ns before HS turn-off | at most 950 ns | 82.9 ns | ss_hot | schematic | ocp_block |
-| False trip with HS off 400 ns early | none | none | every corner | schematic | ocp_block |
+| Late-crossing trip | at most 950 ns | 82.9 ns | ss_hot | schematic | ocp_block |
 | Efficiency at 500 mW (stretch) | at least 85 % | 87.6 % | tt | extracted | power |
-| Preamplifier output step when the short opens (stretch) | within 0.2 mV | -0.050 to +0.048 mV | 12 runs | extracted | preamp |
 | Offset before trim (printed) | none | 4.4 to 99.2 mV | 12 runs | extracted | channel |
-| THD+N at 250 mW, 1 kHz | at most 3 % | not built | tt | model | model |
-| Model gain against transistors | at most 0.3 dB | not built | every corner | model | model |
 
-The drawn blocks have configurations of their own, which CI runs as well. Both end in SIGNOFF PASS in the same CI run.
+The drawn blocks have configurations of their own, which CI runs as well. Both end in SIGNOFF PASS.
 
 | Configuration | Row | Limit | Value | Layout checks |
 |---|---|---|---|---|
 | signoff/deadtime_gen.toml | dead time, deadtime_gen extracted alone | 8 to 25 ns | 11.05 to 22.12 ns | Magic and KLayout DRC clean, LVS 36 devices, 1743 um2, 216 fF of wiring, planted layout fault caught by LVS |
 | signoff/pwm_comparator.toml | trim DAC step at the comparator input | 0.75 to 1.25 mV | 0.815 to 1.164 mV | Magic and KLayout DRC clean, LVS 251 devices, 45740 um2, 3394 fF of wiring |
 
-The untrimmed offset is printed beside the trimmed one and gates nothing. signoff ends SIGNOFF OPEN for the channel, because the rows of the model, the logic and the flow are not built yet. They stand in signoff/pending, with the datasheet and the two faults that come with them, the known answer (below), the crossings and the run-time budget.
+The untrimmed offset is printed beside the trimmed one and gates nothing. signoff/pending lists what is still open: the known answer (below), one crossing and the plan's run-time rate.
 
 ## Offset measurement
 
@@ -66,11 +62,17 @@ pwm_comparator and deadtime_gen are drawn by layout/pwm_comparator.tcl and layou
 
 ![deadtime_gen](doc/deadtime_gen_layout.png)
 
+## Model, logic and flow
+
+The real-number SystemVerilog model of the channel (model/) runs with cal_ctrl's RTL in Icarus and in Verilator. Its bench (benches/model.tcl) takes every parameter from block runs at the same corner and compares the model's gain with the transistor channel's. The self-checking logic bench and the reset test are in verif/, and flow/run.tcl takes cal_ctrl through the stock OpenROAD flow and times it at the slow and fast corners. doc/datasheet.md describes all three.
+
 ## Tools
 
 - `signoff`, the sign-off command on the design machine. It runs every bench at every corner, holds each figure to the locked limits and prints the verdict on its last line. Only SIGNOFF PASS is signed off.
-- ngspice 45 with XSPICE and d_cosim, Icarus Verilog, xschem, Tcl 8.6 and GNU make.
+- ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator 5, xschem, Tcl 8.6 and GNU make.
 - Magic with the kit's sky130A tech for the layouts. signoff runs Magic's and KLayout's DRC, netgen's LVS and Magic's extraction on them.
+- Yosys and OpenROAD with the stock flow in `$FLOW_HOME`, for cal_ctrl.
+- gnuplot (Debian's gnuplot-nox) for `make plots` only. CI does not draw the plots.
 - The SKY130 PDK (sky130A) under `$PDK_ROOT`.
 
 ## Use
@@ -78,9 +80,13 @@ pwm_comparator and deadtime_gen are drawn by layout/pwm_comparator.tcl and layou
 ```
 make sim              # the whole channel at typical: power bench, figures printed
 make test             # tests of the measurements
+make model            # the channel model for Icarus and Verilator
+make logic            # cal_ctrl's logic bench and reset test
+make flow             # cal_ctrl through the OpenROAD flow
+make plots            # the datasheet's curves, from the runs they plot
 ```
 
-`make sim BENCH=channel CORNER=ss_hot` runs any bench at any corner. `make inrush`, `make vdd18-late`, `make reset-run`, `make offset-cm-low` (the trimmed offset at 1.0 V input common mode, every corner and sample) and `make known-answer` make the recorded runs outside CI, whose results are in doc/recorded_runs.md. `make input-arrangement` runs the power bench's first pass with both input arrangements (doc/failures.md), and `make crossings` runs the supply and passive crossings. `.ci/run` builds everything, runs `signoff run` on each configuration in signoff/ and runs the tests.
+`make sim BENCH=channel CORNER=ss_hot` runs any bench at any corner. `make inrush`, `make vdd18-late`, `make reset-run`, `make offset-cm-low` (the trimmed offset at 1.0 V input common mode, every corner and sample) and `make known-answer` make the recorded runs outside CI, whose results are in doc/recorded_runs.md. `make input-arrangement` runs the power bench's first pass with both input arrangements (doc/failures.md), and `make crossings` runs the supply and passive crossings. `make efficiency-sweep` runs the power bench at five load levels. `make plots` also runs a whole `signoff run` of the channel when build/signoff/denbtl holds none. `.ci/run` builds everything, runs `signoff run` on each configuration in signoff/ and runs the tests.
 
 ## Files
 
@@ -88,11 +94,14 @@ make test             # tests of the measurements
 |---|---|
 | cells/ | xschem leaf cells, one block a file |
 | layout/ | Magic Tcl scripts of the drawn cells, and the configuration that extracts them |
-| tools/ | merge of parallel transistors in an extracted netlist |
-| spice/ | channel.spice, the channel above the leaves, with cal_ctrl's co-simulation wrapper |
+| tools/ | merge of parallel transistors in an extracted netlist, layout pictures and the datasheet's plots |
+| spice/ | channel.spice, the channel above the leaves, and cal_ctrl_cosim.spice, cal_ctrl's co-simulation wrapper |
 | rtl/ | cal_ctrl and its one-vector co-simulation top |
-| benches/ | ngspice benches, the channel harness, the edge grid of the offset benches and the measurements they include |
+| model/ | the channel model, its run top and the plan's design values |
+| verif/ | cal_ctrl's logic bench against the model, its reset test and their script |
+| flow/ | the OpenROAD flow's configuration, constraints and script for cal_ctrl |
+| benches/ | ngspice benches, the channel harness, the edge grid of the offset benches, the measurements they include, the model bench and its block decks |
 | runs/ | recorded runs outside CI, with their own configuration |
 | signoff/ | sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | measurement and netlist-merge tests (tests/cases), planted faults (tests/faults) and the runner |
-| doc/ | design review, failure notes, recorded runs, crossings and layout pictures |
+| tests/ | measurement, parser and netlist-merge tests (tests/cases and tests/*.test.tcl), planted faults (tests/faults) and the runner |
+| doc/ | datasheet, design review, failure notes, recorded runs, crossings, curves and layout pictures |

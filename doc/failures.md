@@ -251,3 +251,24 @@ In `make crossings` at commit 2c3733b the comparator bench on the extracted pwm_
 - Cause: the DAC units mirror a fixed share of the 10 uA bias (XMBD into 42 reference units), while the input pair's transconductance falls when hot. The step grows from 0.945 mV at ff_cold_3v0 to 1.327 mV at ff_hot_3v0, and 3.0 V adds 4 to 10% against 5.5 V. CI has no fast and hot corner.
 - Not fixed yet. 45 reference units instead of 42 would give about 0.76 to 1.24 mV over the crossings, which leaves little margin at either end. A unit current that tracks the pair's transconductance would remove the temperature term. Either is a change to the drawn cell, and the item stands in signoff/pending.
 
+
+## Fault latch set only by an edge
+
+The fault latch of cal_ctrl took its clock from trip (ocp_a or ocp_b). A trip that is already high when reset is released makes no edge, so fault stayed clear and the bridge started into an overcurrent. The case came up while the flow's constraints were written for the latch.
+
+- Fix: a second register, fault_level, takes the level of trip at every clock, and fault is the OR of both registers. An edge of trip still clears bridge_en with no clock in the path.
+- Test: the logic bench holds a trip across reset release and expects fault by the first clock. The flow still closes with it (6.78 ns of setup and 0.142 ns of hold slack).
+
+## Model run stuck before Run
+
+The first run of the channel model never left Settle. rst_n started low from an initializer, so the asynchronous reset of the fault latch saw no edge, fault stayed unknown, and the sequencer, which waits on the synchronised fault, never advanced.
+
+- Fix: every testbench of the logic drives rst_n from unknown to low at 1 ns, as a power-up does. The silicon resets on the level, so only simulation needs this.
+- Test: the reset test counts every unknown output after such a reset.
+
+## Planted dead-time fault that stopped the model bench
+
+The first planted fault meant to move a figure of the model lengthened the latch loads of level_shifter from L=1 to L=20. The model's dead-time run read 46.7 ns at tt, enough to raise the model's THD+N past 3%. The same cell also shifts the clock, hold and short controls, so the transistor gain run at tt saw no comparator edge in its windows and the model bench stopped instead of failing its row.
+
+- Slips in the gate drivers move the dead time too little. A second stage 10 times weaker in either driver added 0.8 to 1.0 ns at tt.
+- Fix: the planted fault halves the triangle's integrating capacitor. The triangle run reads 3.92 Vpp at tt, and the gain at typical falls out of its 4.0 to 5.0 V/V.
