@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# Model bench: block runs at this corner, the channel model in Icarus and
-# Verilator, and the transistor channel's DC gain.
-
 set root [pwd]
 set env(ROOT) $root
 source [file join $root benches measure record.tcl]

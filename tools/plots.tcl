@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Datasheet curves from the runs that `make plots` makes: tclsh tools/plots.tcl
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure record.tcl]
 set plots [file join $root build plots]
@@ -86,6 +85,8 @@ write_data [file join $plots thd_n.dat] $rows
 gnuplot "$style
 set output '[file join $doc thd_n.png]'
 set logscale x
+set xrange \[3:1000\]
+set key top right
 set xlabel 'Output power into 8 ohm (mW)'
 set ylabel 'THD+N, 20 Hz to 20 kHz (%)'
 set yrange \[0:*\]

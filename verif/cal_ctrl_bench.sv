@@ -13,7 +13,7 @@ module cal_ctrl_bench;
   localparam int  MODEL_TRIP_CLOCKS = 400;
   localparam int  MAX_CASES         = 64;
 
-  // SEQUENCE OF THE PLAN
+  // SEQUENCE
   // Edges are counted from reset release, so the synchroniser takes edges 1 and 2
   // and each state begins at the edge given here.
   localparam int SYNC_CLOCKS   = 2;

@@ -41,7 +41,7 @@ Only `signoff run` ending in SIGNOFF PASS is signed off. The figures below come 
 | Efficiency at 500 mW (stretch) | at least 85 % | 87.6 % | tt | extracted | power |
 | Offset before trim (printed) | none | 4.4 to 99.2 mV | 12 runs | extracted | channel |
 
-The drawn blocks have configurations of their own, which CI runs as well. Both end in SIGNOFF PASS.
+The drawn blocks have configurations of their own, which CI runs as well. Both end in SIGNOFF PASS. `.ci/run` on a clean clone at commit 411b217 gave the same figures and three SIGNOFF PASS verdicts in 1779 s of wall time and 192 CPU minutes on 8 cores, so the wall time has 21 s left inside 30 minutes.
 
 | Configuration | Row | Limit | Value | Layout checks |
 |---|---|---|---|---|

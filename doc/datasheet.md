@@ -70,7 +70,7 @@ While in_short is high, each input resistor is disconnected from its pin and the
 A sense FET beside each high-side switch carries a fixed fraction of its current, with its drain held to the switch's drain by an amplifier. A current comparator sets the fault latch when the switch current passes the trip level (1.3 A nominal). The latch clears bridge_en through gates with no clock in the path, and turns all four switches off. The comparator ignores the first 200 ns after each turn-on, and it holds a decision made late in an on-time across the turn-off. A trip that is already present when reset is released sets the latch at the first clock.
 
 ## Figures
-Every row below is from one `signoff run signoff/denbtl.toml` at commit 871f4a7, which ended in SIGNOFF PASS with its three planted faults caught. "Extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic. "Schematic" means that the bench holds no drawn block. The model rows come from the model with its parameters taken from extracted and schematic block runs at the same corner. Value gives the worst case over the four corners, and the mismatch samples where the row has them.
+Every row below is from one `signoff run signoff/denbtl.toml` at commit 871f4a7, which ended in SIGNOFF PASS with its three planted faults caught. CI on a clean clone at commit 411b217 gave the same figures. "Extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic. "Schematic" means that the bench holds no drawn block. The model rows come from the model with its parameters taken from extracted and schematic block runs at the same corner. Value gives the worst case over the four corners, and the mismatch samples where the row has them.
 
 ### Binding rows (specification)
 
@@ -177,7 +177,7 @@ Comparator edges and the ends of each dead time are placed inside the integratio
 
 Icarus and Verilator agree within 1e-6 in gain and within 0.001 % in THD+N. THD+N is judged at tt alone. The other corners are printed. The model reads 1.1 to 2.4 % below the transistors. About 0.7 % of it at tt comes from the triangle, whose slope in the middle of its swing gives 1.987 Vpp against 2.001 Vpp peak to peak. The rest was not separated. A likely part is the switch node's capacitance, which the model leaves out, because the soft edge at each turn-off returns part of the dead time's loss. The transistor gain run itself reads 0.28 % low at tt, because its windows start 35 us after each input ramp (checked against a 70 us wait).
 
-The dead time sets most of the distortion. At 250 mW the load current does not reverse within a period for most of the sine, and each dead time then costs VDD5 × t_dead / T at one edge of each half-bridge. In a sweep of the model with the plan's design values, THD+N rose by about 0.07 % for each ns of dead time.
+The dead time sets most of the distortion. At 250 mW the load current does not reverse within a period for most of the sine, and each dead time then costs VDD5 × t_dead / T at one edge of each half-bridge. In a sweep of the model with the design values (model/design.params), THD+N rose by about 0.07 % for each ns of dead time.
 
 ## Controller sign-off
 
@@ -191,4 +191,4 @@ These stand in signoff/pending, which CI prints. None of them is a row of this c
 
 - **Known answer.** Outside CI (`make known-answer`), 2 mV at the pins must give the load voltage that the gain from 0 and 20 mV predicts, within 1 mV. One of two mismatch samples misses by 1.02 to 1.25 mV in two of three recorded runs. Its gain within a few mV of zero output is 4.12 to 4.23 V/V against 4.63 V/V, and the check cannot yet tell the simulator's error from the channel's own small-signal behaviour near zero, where the coil current reverses in every period and the dead time acts like a resistance.
 - **Crossings.** `make crossings` met every row but the trim step of pwm_comparator at ff with 125 °C and 3.0 V: 1.327 mV against 0.75 to 1.25 mV, first attempt. The DAC's unit current follows a fixed bias while the input pair's transconductance falls when hot.
-- **Run time.** The plan's 1.5 CPU s per simulated us for the whole channel is missed under CI's load (1.72 to 1.91 at tt). CI itself fits its time.
+- **Run time.** The budget of 1.5 CPU s per simulated us for the whole channel is missed under CI's load (1.50 to 1.66 at tt in CI at 411b217). CI itself fits its time, with 21 s to spare on its 30 minutes.
