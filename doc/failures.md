@@ -110,7 +110,9 @@ With the edge grid, the offset windows in Run and the signal case with its known
 
 Three changes then cut the CPU time. The channel harness solves with KLU (whole-channel run time, above), the known answer runs outside CI (`make known-answer`), which shortens channel_signal from 426 to 258 us, and the deadtime bench sets a maximum step of 0.25 ns, where it had used its 0.1 ns print step (128 s at tt, now 55 s, every dead time within 0.1 ns). CI at commit aad9856, with seven channel runs at a time and two runs of the crossings on the machine, took 1968 s of wall time and 182 CPU minutes. A channel run took 620 to 809 s, power 390 to 424 s, channel_signal 237 to 268 s, ocp 178 to 201 s and deadtime 80 to 100 s. At tt the channel bench ran at 1.9 to 1.95 CPU s per simulated us (5.3 to 5.5 Newton iterations a point), and 1.3 to 1.4 in a `signoff sim` of all 12 channel runs with fewer runs beside them. The plan's 1.5 s per us is therefore met only on a quieter machine. With eight channel runs at a time and the machine otherwise idle, CI at commit 9205ab7 took 1514 s of wall time and 178 CPU minutes, with the same figures, and the channel bench at tt ran at 1.72 to 1.91 CPU s per simulated us.
 
-The model bench (four corners, about 3.5 CPU minutes each, of which the transistor gain run is 141 to 179 s), the logic bench, the flow and two more planted faults then came into CI. The fault on the triangle's capacitor reruns the power bench at tt, about 6 CPU minutes. CI at commit 411b217 took 1779 s of wall time and 192 CPU minutes, with the channel bench at tt at 1.50 to 1.66 CPU s per simulated us. Both limits are met, but with 21 s and 8 CPU minutes left, so the next bench that CI gains must come with a saving.
+The model bench (four corners, about 3.5 CPU minutes each, of which the transistor gain run is 141 to 179 s), the logic bench, the flow and two more planted faults then came into CI. The fault on the triangle's capacitor reruns the power bench at tt, about 6 CPU minutes. CI at commit 411b217 took 1779 s of wall time and 192 CPU minutes, with the channel bench at tt at 1.50 to 1.66 CPU s per simulated us. Both limits were met, with 21 s and 8 CPU minutes left.
+
+The drawn cells' configurations had run beside the channel's from the start, ten runs on eight cores for their first five minutes, while the channel's planted faults ran alone at the end on one or two cores for about five minutes. `.ci/run` now starts the drawn cells' configurations, four runs each, once the channel's spec line is printed. CI at commit 7684984 then took 1450 s of wall time and 160 CPU minutes with the same figures, and the channel bench ran at 1.11 to 1.21 CPU s per simulated us at tt and 0.96 to 1.20 at the other corners, inside the plan's 1.5. The run_time item was closed.
 
 ## Channel run stopped in the trimmed window
 
