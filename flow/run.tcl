@@ -1,15 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow report.tcl]
-
-proc run_logged {log args} {
-    if {[catch {exec {*}$args >$log 2>@1}]} {
-        if {![catch {open $log} handle]} {
-            puts stderr [join [lrange [split [read $handle] \n] end-20 end] \n]
-            close $handle
-        }
-        error "[file tail [lindex $args 0]] failed, see $log"
-    }
-}
+source [file join $root tools command.tcl]
 
 proc flow {root work} {
     global env
@@ -32,7 +23,7 @@ proc flow {root work} {
     # then run steps side by side on more cores than NUM_CORES.
     foreach name {MAKEFLAGS MFLAGS MAKELEVEL} { unset -nocomplain env($name) }
     puts "flow: cal_ctrl into $work"
-    run_logged [file join $work flow.log] make -C $env(FLOW_HOME) \
+    command_run [file join $work flow.log] make -C $env(FLOW_HOME) \
         DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work NUM_CORES=2 finish drc
 
     # TIMING, ONE CORNER A SESSION
@@ -42,7 +33,7 @@ proc flow {root work} {
     dict for {corner liberty} $corners {
         puts "flow: timing at the $corner corner"
         set env(TIMING_LIBERTY) $liberty
-        run_logged [file join $work timing_$corner.log] \
+        command_run [file join $work timing_$corner.log] \
             openroad -no_init -no_splash -exit [file join $root flow timing.tcl]
     }
 
@@ -53,16 +44,5 @@ proc flow {root work} {
         [file join $work timing_fast.log]]
 }
 
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set work [file normalize $env(SIGNOFF_DIR)]
-} else {
-    set work [file join $root build flow]
-}
-
-if {[catch {flow $root $work} figures]} {
-    puts stderr "flow: $figures"
-    exit 1
-}
-dict for {name value} $figures {
-    puts "$name = $value"
-}
+set work [command_work $root flow]
+command_report flow {flow $root $work}

@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root verif logic_report.tcl]
+source [file join $root tools command.tcl]
 
 # The exit status of a command whose output goes to log. A command that
 # cannot start is an error.
@@ -10,16 +11,6 @@ proc run {log args} {
         return [lindex $code 2]
     }
     return 0
-}
-
-proc run_or_stop {log args} {
-    if {[run $log {*}$args] != 0} {
-        if {![catch {open $log} handle]} {
-            puts stderr [join [lrange [split [read $handle] \n] end-20 end] \n]
-            close $handle
-        }
-        error "[file tail [lindex $args 0]] failed, see $log"
-    }
 }
 
 proc run_logic {root work} {
@@ -41,25 +32,25 @@ proc run_logic {root work} {
 
     # ICARUS
     puts "logic: testbench in Icarus"
-    run_or_stop [file join $work icarus_build.log] \
+    command_run [file join $work icarus_build.log] \
         iverilog -g2012 -Wall -o [file join $work bench.vvp] $rtl $model $bench
-    run_or_stop [file join $work icarus.log] vvp -n [file join $work bench.vvp] $params
+    command_run [file join $work icarus.log] vvp -n [file join $work bench.vvp] $params
     set icarus [logic::bench [logic::read_text [file join $work icarus.log]]]
 
     # VERILATOR
     # The model's own lint waivers, and no job server from a make above this one.
     foreach name {MAKEFLAGS MFLAGS MAKELEVEL} { unset -nocomplain env($name) }
     puts "logic: testbench in Verilator"
-    run_or_stop [file join $work verilator_build.log] \
+    command_run [file join $work verilator_build.log] \
         verilator --binary --timing -O2 -Wall -Wno-BLKSEQ -Wno-PINCONNECTEMPTY -Wno-ZERODLY \
         --top-module cal_ctrl_bench -Mdir [file join $work verilator] -o ../bench $rtl $model $bench
-    run_or_stop [file join $work verilator.log] [file join $work bench] $params
+    command_run [file join $work verilator.log] [file join $work bench] $params
     set verilator [logic::bench [logic::read_text [file join $work verilator.log]]]
 
     # RESET TEST
     # It exits non-zero when an output is unknown, and only then.
     puts "logic: reset test in Icarus"
-    run_or_stop [file join $work reset_build.log] \
+    command_run [file join $work reset_build.log] \
         iverilog -g2012 -Wall -o [file join $work reset.vvp] $rtl $reset
     set status [run [file join $work reset.log] vvp -n [file join $work reset.vvp]]
     set unknowns [logic::reset_unknowns [logic::read_text [file join $work reset.log]]]
@@ -78,16 +69,5 @@ proc run_logic {root work} {
         failures_verilator [dict get $verilator failures]]
 }
 
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set work [file normalize $env(SIGNOFF_DIR)]
-} else {
-    set work [file join $root build logic]
-}
-
-if {[catch {run_logic $root $work} figures]} {
-    puts stderr "logic: $figures"
-    exit 1
-}
-dict for {name value} $figures {
-    puts "$name = $value"
-}
+set work [command_work $root logic]
+command_report logic {run_logic $root $work}
