@@ -94,7 +94,7 @@ make plots            # the datasheet's curves, from the runs they plot
 |---|---|
 | cells/ | xschem leaf cells, one block a file |
 | layout/ | Magic Tcl scripts of the drawn cells, and the configuration that extracts them |
-| tools/ | merge of parallel transistors in an extracted netlist, layout pictures and the datasheet's plots |
+| tools/ | merge of parallel transistors in an extracted netlist, layout pictures, the datasheet's plots and the procedures that the command benches share |
 | spice/ | channel.spice, the channel above the leaves, and cal_ctrl_cosim.spice, cal_ctrl's co-simulation wrapper |
 | rtl/ | cal_ctrl and its one-vector co-simulation top |
 | model/ | the channel model, its run top and the plan's design values |
