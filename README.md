@@ -41,14 +41,14 @@ Only `signoff run` ending in SIGNOFF PASS is signed off. The figures below come 
 | Efficiency at 500 mW (stretch) | at least 85 % | 87.6 % | tt | extracted | power |
 | Offset before trim (printed) | none | 4.4 to 99.2 mV | 12 runs | extracted | channel |
 
-The drawn blocks have configurations of their own, which CI runs as well. Both end in SIGNOFF PASS. `.ci/run` on a clean clone at commit 7684984 gave the same figures and three SIGNOFF PASS verdicts in 1450 s of wall time and 160 CPU minutes on 8 cores.
+The drawn blocks have configurations of their own, which CI runs as well. Both end in SIGNOFF PASS. `.ci/run` on a clean clone at commit 0758a23 gave the same figures and three SIGNOFF PASS verdicts in 1628 s of wall time and 181 CPU minutes on 8 cores (1450 s and 160 CPU minutes at commit 7684984).
 
 | Configuration | Row | Limit | Value | Layout checks |
 |---|---|---|---|---|
 | signoff/deadtime_gen.toml | dead time, deadtime_gen extracted alone | 8 to 25 ns | 11.05 to 22.12 ns | Magic and KLayout DRC clean, LVS 36 devices, 1743 um2, 216 fF of wiring, planted layout fault caught by LVS |
 | signoff/pwm_comparator.toml | trim DAC step at the comparator input | 0.75 to 1.25 mV | 0.815 to 1.164 mV | Magic and KLayout DRC clean, LVS 251 devices, 45740 um2, 3394 fF of wiring |
 
-The untrimmed offset is printed beside the trimmed one and gates nothing. signoff/pending lists what is still open: the known answer (below) and one crossing.
+The untrimmed offset is printed beside the trimmed one and gates nothing. signoff/pending lists what is still open: the known answer (below), one crossing and the plan's run-time rate.
 
 ## Offset measurement
 

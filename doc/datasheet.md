@@ -70,7 +70,7 @@ While in_short is high, each input resistor is disconnected from its pin and the
 A sense FET beside each high-side switch carries a fixed fraction of its current, with its drain held to the switch's drain by an amplifier. A current comparator sets the fault latch when the switch current passes the trip level (1.3 A nominal). The latch clears bridge_en through gates with no clock in the path, and turns all four switches off. The comparator ignores the first 200 ns after each turn-on, and it holds a decision made late in an on-time across the turn-off. A trip that is already present when reset is released sets the latch at the first clock.
 
 ## Figures
-Every row below is from one `signoff run signoff/denbtl.toml` at commit 871f4a7, which ended in SIGNOFF PASS with its three planted faults caught. CI on a clean clone at commit 7684984 gave the same figures in 1450 s and 160 CPU minutes on 8 cores. "Extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic. "Schematic" means that the bench holds no drawn block. The model rows come from the model with its parameters taken from extracted and schematic block runs at the same corner. Value gives the worst case over the four corners, and the mismatch samples where the row has them.
+Every row below is from one `signoff run signoff/denbtl.toml` at commit 871f4a7, which ended in SIGNOFF PASS with its three planted faults caught. CI on a clean clone at commit 0758a23 gave the same figures in 1628 s and 181 CPU minutes on 8 cores. "Extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic. "Schematic" means that the bench holds no drawn block. The model rows come from the model with its parameters taken from extracted and schematic block runs at the same corner. Value gives the worst case over the four corners, and the mismatch samples where the row has them.
 
 ### Binding rows (specification)
 
@@ -191,3 +191,4 @@ These stand in signoff/pending, which CI prints. None of them is a row of this c
 
 - **Known answer.** Outside CI (`make known-answer`), 2 mV at the pins must give the load voltage that the gain from 0 and 20 mV predicts, within 1 mV. One of two mismatch samples misses by 1.02 to 1.25 mV in two of three recorded runs. Its gain within a few mV of zero output is 4.12 to 4.23 V/V against 4.63 V/V, and the check cannot yet tell the simulator's error from the channel's own small-signal behaviour near zero, where the coil current reverses in every period and the dead time acts like a resistance.
 - **Crossings.** `make crossings` met every row but the trim step of pwm_comparator at ff with 125 °C and 3.0 V: 1.327 mV against 0.75 to 1.25 mV, first attempt. The DAC's unit current follows a fixed bias while the input pair's transconductance falls when hot.
+- **Run time.** The budget of 1.5 CPU s per simulated us for the whole channel is not reliably met. The channel bench ran at 1.11 to 1.21 at tt in CI at commit 7684984 and at 1.30 to 1.52 in CI at commit 0758a23. CI itself fits its 30 minutes and 200 CPU minutes in both.
