@@ -152,6 +152,11 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Moderate
      - The fault latch set fault more than d_cosim's 1 ns output delay before the end of the step that found it, d_cosim cut the accepted step back, and ngspice rejected the shorter step and fell behind Icarus. The wrapper now puts a time point 0.5 ns after every edge of clk, rst_n, ocp_a and ocp_b, so each output is found within the delay and no step is cut back. The controller's timing is unchanged.
      - tests/cases/cosim_fault_edge.sp (the old wrapper fell behind Icarus there). The ocp bench at commit db8ce45, ss_hot, voided before and 1.3245 A and 87.0 ns after. Every bench with the controller at every corner in CI.
+   * - 29
+     - The offset or the gain fails with unequal source impedances at inp and inn, clock duty away from 50%, or a temperature away from the trim's.
+     - Serious
+     - Stated as operating conditions in the datasheet and README.
+     - None, documents only.
    * - S1
      - A signal present at power-up is trimmed in as offset, because the short cannot remove it through the source resistance.
      - Serious

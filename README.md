@@ -48,6 +48,8 @@ The drawn blocks have configurations of their own, which CI runs as well. Both e
 | signoff/deadtime_gen.toml | dead time, deadtime_gen extracted alone | 8 to 25 ns | 11.05 to 22.12 ns | Magic and KLayout DRC clean, LVS 36 devices, 1743 um2, 216 fF of wiring, planted layout fault caught by LVS |
 | signoff/pwm_comparator.toml | trim DAC step at the comparator input | 0.75 to 1.25 mV | 0.815 to 1.164 mV | Magic and KLayout DRC clean, LVS 251 devices, 45740 um2, 3394 fF of wiring |
 
+The rows hold with inp and inn driven through equal source impedances, a clock of 50% duty, and the offset read at the temperature where the trim ran. In Run each input pin carries the preamplifier's common-mode current, so any difference between the two source impedances adds an offset that the trim does not remove. The triangle's mid level follows the clock's duty. A reset (rst_n) runs the trim again.
+
 The untrimmed offset is printed beside the trimmed one and gates nothing. signoff/pending lists what is still open: the known answer (below), one crossing and the plan's run-time rate.
 
 ## Offset measurement

@@ -41,11 +41,14 @@ A fully differential preamplifier with a gain of 2 feeds two PWM comparators, on
 | VDD5 | 3.0 to 5.5 V, 5.0 V nominal |
 | VDD18 | 1.62 to 1.98 V |
 | Temperature | −40 to 125 °C |
-| Clock | 350 kHz, 1.8 V levels |
+| Clock | 350 kHz, 50% duty, 1.8 V levels |
 | Load | 8 ohm bridge-tied, each side through 22 uH (0.1 ohm series, 1 kohm parallel) and 1 uF to ground |
 | Input common mode | 0.5 V to VDD5 − 1.7 V |
+| Source impedance at inp and inn | equal at both pins |
 
 The binding rows hold at 5.0 V over four corners: tt (27 °C), ss_hot (125 °C), ss_cold (−40 °C) and ff_cold (−40 °C), with the logic supply at 1.80, 1.62, 1.62 and 1.98 V.
+
+In Run each input pin carries the preamplifier's common-mode current, so any difference between the two source impedances adds an offset that the trim does not remove. The triangle's mid level follows the clock's duty, because the integrator's reference settles at the clock's mean level and the mid-level servo is proportional.
 
 ## Sequence
 
@@ -64,6 +67,8 @@ cal_done rises 20 clocks (57 us) after reset release, and the input connects 20 
 ## Calibration
 
 While in_short is high, each input resistor is disconnected from its pin and the resistor ends are held at the pins' own common mode, so the preamplifier presents its own offset at zero differential. The triangle is held at its mid level. cal_ctrl then finds each comparator's 7-bit trim code by successive approximation on the comparator's own output: each clock sets a trial bit and the next clock reads the comparator, so every decision has one clock period (2.86 us) to settle. Code 64 is zero, and a step is about 1 mV at the comparator input, so the trim covers about 64 mV either way. A signal at the pins during calibration does not reach the preamplifier.
+
+The trimmed offset holds at the temperature where the trim ran. The trim step follows temperature, while most of the offset that the trim cancels does not. A reset (rst_n) runs the trim again.
 
 ## Protection
 
