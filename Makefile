@@ -166,7 +166,7 @@ plot-runs: all
 	signoff sim runs/recorded.toml pwm_period --corner tt --out $(PLOT_RUNS)/pwm
 
 build/signoff/denbtl/report.json: | all
-	signoff run signoff/denbtl.toml -j 8
+	signoff run signoff/denbtl.toml -j $(shell nproc)
 
 plots: efficiency-sweep plot-runs build/signoff/denbtl/report.json pictures
 	tclsh tools/plots.tcl

@@ -112,7 +112,7 @@ Three changes then cut the CPU time. The channel harness solves with KLU (whole-
 
 The model bench (four corners, about 3.5 CPU minutes each, of which the transistor gain run is 141 to 179 s), the logic bench, the flow and two more planted faults then came into CI. The fault on the triangle's capacitor reruns the power bench at tt, about 6 CPU minutes. CI at commit 411b217 took 1779 s of wall time and 192 CPU minutes, with the channel bench at tt at 1.50 to 1.66 CPU s per simulated us. Both limits were met, with 21 s and 8 CPU minutes left.
 
-The drawn cells' configurations had run beside the channel's from the start, ten runs on eight cores for their first five minutes, while the channel's planted faults ran alone at the end on one or two cores for about five minutes. `.ci/run` now starts the drawn cells' configurations, four runs each, once the channel's spec line is printed. CI at commit 7684984 then took 1450 s of wall time and 160 CPU minutes with the same figures, and the channel bench ran at 1.11 to 1.21 CPU s per simulated us at tt and 0.96 to 1.20 at the other corners, inside the plan's 1.5. CI at commit 0758a23, with only the command benches' shared procedures changed, took 1628 s and 181 CPU minutes with the same figures, and the channel bench ran at 1.30 to 1.52 at tt. The plan's rate therefore moves with the machine, and the run_time item stays open.
+The drawn cells' configurations had run beside the channel's from the start, ten runs on eight cores for their first five minutes, while the channel's planted faults ran alone at the end on one or two cores for about five minutes. `.ci/run` now starts the drawn cells' configurations once the channel's spec line is printed, each on half the cores that nproc reports (four runs on eight cores), and runs the channel on all of them. CI at commit 7684984 then took 1450 s of wall time and 160 CPU minutes with the same figures, and the channel bench ran at 1.11 to 1.21 CPU s per simulated us at tt and 0.96 to 1.20 at the other corners, inside the plan's 1.5. CI at commit 0758a23, with only the command benches' shared procedures changed, took 1628 s and 181 CPU minutes with the same figures, and the channel bench ran at 1.30 to 1.52 at tt. The plan's rate therefore moves with the machine, and the run_time item stays open.
 
 ## Channel run stopped in the trimmed window
 
