@@ -124,12 +124,20 @@ known-answer: all
 	  --out build/runs/known-answer
 
 # TRIMMED OFFSET AT 1.0 V INPUT COMMON MODE, OUTSIDE CI
-# The channel bench at the bottom of the common-mode range, every corner and
-# sample of the offset row.
+# The channel bench at the bottom of the common-mode range, with its untrimmed
+# pass, every corner and sample of the offset row.
 .PHONY: offset-cm-low
 offset-cm-low: all
-	signoff sim signoff/denbtl.toml channel --at in_cm=1.0 --corner tt,ss_hot,ss_cold,ff_cold \
+	signoff sim runs/recorded.toml channel --at in_cm=1.0 --at untrimmed_pass=1 --corner tt,ss_hot,ss_cold,ff_cold \
 	  --samples 3 -j 4 --out build/runs/offset-cm-low
+
+# UNTRIMMED OFFSET OUTSIDE CI
+# The channel bench with an untrimmed pass ahead of its trimmed one, at every
+# corner and sample of the offset row, for the printed row offset_untrimmed.
+.PHONY: offset-untrimmed
+offset-untrimmed: all
+	signoff sim runs/recorded.toml channel --at untrimmed_pass=1 --corner tt,ss_hot,ss_cold,ff_cold \
+	  --samples 3 -j $(shell nproc) --out build/runs/offset-untrimmed
 
 # CROSSINGS OUTSIDE CI
 # Every case runs even when one fails, and the target fails if any did.
@@ -146,14 +154,15 @@ crossings: all
 	  --out build/crossings/preamp_low_cm || status=1; \
 	signoff sim runs/crossings.toml ocp power_low_supply --corner $(LOW_SUPPLY) -j 2 \
 	  --out build/crossings/output_stage || status=1; \
-	signoff sim runs/crossings.toml channel --corner tt_3v0 --at in_cm=0.5 --samples 2 -j 2 \
+	signoff sim runs/crossings.toml channel --corner tt_3v0 --at in_cm=0.5 --at untrimmed_pass=1 --samples 2 -j 2 \
 	  --out build/crossings/channel || status=1; \
 	exit $$status
 
 # DATASHEET CURVES
 # The efficiency sweep on the transistors, the model at tt for THD+N, one PWM
-# period, and the offsets and dead times of a whole sign-off run of the
-# channel, which is made here when build/signoff/denbtl has none.
+# period, the offsets before and after trim (make offset-untrimmed), and the
+# dead times of a whole sign-off run of the channel, which is made here when
+# build/signoff/denbtl has none.
 PLOT_RUNS := build/plots
 
 .PHONY: plots efficiency-sweep plot-runs
@@ -168,8 +177,13 @@ plot-runs: all
 build/signoff/denbtl/report.json: | all
 	signoff run signoff/denbtl.toml -j $(shell nproc)
 
-plots: efficiency-sweep plot-runs build/signoff/denbtl/report.json pictures
+plots: efficiency-sweep plot-runs offset-untrimmed build/signoff/denbtl/report.json pictures
 	tclsh tools/plots.tcl
+
+# The offset curve alone, from the runs of make offset-untrimmed
+.PHONY: offset-plot
+offset-plot: offset-untrimmed
+	tclsh tools/plots.tcl offset
 
 # LAYOUT PICTURES IN DOC
 .PHONY: pictures

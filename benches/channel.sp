@@ -1,20 +1,35 @@
-denbtl channel: output offset in Run before and after trim, and calibration time
+denbtl channel: output offset in Run after trim, and calibration time
 
 .include $ROOT/benches/harness/channel.inc
 .include $ROOT/spice/cal_ctrl_cosim.spice
 .include $ROOT/benches/harness/edge_grid.inc
 
 * SEQUENCE
-* Pass 1, untrimmed: reset released at 2 us with cal_en low. The bridge starts
-* at 68.6 us and the input short opens at 114.3 us. Pass 2, trimmed: reset low
-* from 196.3 us and released 69 periods after the first release, with cal_en
-* high, so every event of pass 2 comes 69 periods after its pass 1 counterpart.
-vrst rst_src 0 pwl(0 0 2u 0 2.002u {vdd_logic} 196.3u {vdd_logic} 196.302u 0 199.143u 0 199.145u {vdd_logic})
-vcal cal_src 0 pwl(0 0 196.3u 0 196.302u {vdd_logic})
+* Reset is released at 2 us with cal_en high: calibration, the bridge start at
+* 68.6 us and the input short open at 114.3 us, with the offset window from 8
+* periods later. With untrimmed_pass = 1 (make offset-untrimmed) an untrimmed
+* pass comes first, released at 2 us with cal_en low, and the trimmed pass
+* follows 69 periods later, with reset low from 196.3 us, so each of its events
+* comes 69 periods after its untrimmed counterpart. The corners that only the
+* untrimmed pass uses lie past the end of a run without it.
+.param untrimmed_pass = 0
+.param trimmed_shift = {untrimmed_pass * 69 * 2.857143u}
+.param first_cal = {vdd_logic * (1 - untrimmed_pass)}
+.param reset_dip = {vdd_logic * (1 - untrimmed_pass)}
+.param untrimmed_grid = {vdd_logic * untrimmed_pass}
+.csparam with_untrimmed = {untrimmed_pass}
+.csparam trimmed_release = {2u + trimmed_shift}
+vrst rst_src 0 pwl(0 0 2u 0 2.002u {vdd_logic} 196.3u {vdd_logic} 196.302u {reset_dip}
++ 199.143u {reset_dip} 199.145u {vdd_logic})
+vcal cal_src 0 pwl(0 {first_cal} 196.3u {first_cal} 196.302u {vdd_logic})
 
 * EDGE GRID FROM 3 PERIODS BEFORE EACH WINDOW
-vgrid grid_en 0 pwl(0 0 128.5u 0 128.51u {vdd_logic} 194.4u {vdd_logic} 194.41u 0
-+ 291.4u 0 291.41u {vdd_logic} 311.5u {vdd_logic} 311.51u 0 325.7u 0 325.71u {vdd_logic})
+* vgrid_untrimmed covers the untrimmed window, vgrid the trimmed pass's two.
+vgrid_untrimmed grid_en grid_trimmed pwl(0 0 128.5u 0 128.51u {untrimmed_grid} 194.4u {untrimmed_grid}
++ 194.41u 0)
+vgrid grid_trimmed 0 pwl(0 0 {trimmed_shift + 94.26u} 0 {trimmed_shift + 94.27u} {vdd_logic}
++ {trimmed_shift + 114.36u} {vdd_logic} {trimmed_shift + 114.37u} 0 {trimmed_shift + 128.56u} 0
++ {trimmed_shift + 128.57u} {vdd_logic})
 
 * INPUT, NO SIGNAL
 .param in_cm = 1.5
@@ -27,10 +42,12 @@ einn inn_src cm_in cm_in cm_in 0
 + v(xdut.ta6) v(xdut.ta5) v(xdut.ta4) v(xdut.ta3) v(xdut.ta2) v(xdut.ta1) v(xdut.ta0)
 + v(xdut.tb6) v(xdut.tb5) v(xdut.tb4) v(xdut.tb3) v(xdut.tb2) v(xdut.tb1) v(xdut.tb0)
 .control
-tran 5n 392u 0 50n uic
+* The trimmed window ends 192.3 us after its pass's release.
+let stop_time = trimmed_release + 192.86u
+tran 5n $&stop_time 0 50n uic
 let period = 2.857143u
 let release_untrimmed = 2u
-let release_trimmed = 199.143u
+let release_trimmed = trimmed_release
 .include $ROOT/benches/measure/channel_offset.inc
 rusage traniter accept trantime
 .endc

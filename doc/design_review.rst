@@ -135,8 +135,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 25
      - The offset window began 4 periods after bridge start, so 12 of its 20 periods had the inputs shorted and the rest straddled the input release.
      - Serious
-     - Both passes of the channel bench read the offset over 20 periods from 8 periods after the input short opens, with the inputs connected at zero differential, and print the mean of the 4 periods before the release beside it. The bench fails if the short never opens or closes again inside the window.
-     - channel bench at every corner with 3 samples (offset_trimmed, offset_untrimmed), and the measure's cases channel_offset_no_release and channel_offset_short_recloses.
+     - Each pass of the channel bench reads the offset over 20 periods from 8 periods after the input short opens, with the inputs connected at zero differential, and print the mean of the 4 periods before the release beside it. The bench fails if the short never opens or closes again inside the window.
+     - channel bench at every corner with 3 samples (offset_trimmed in CI, offset_untrimmed in ``make offset-untrimmed``, recorded), and the measure's cases channel_offset_no_release, channel_offset_short_recloses and channel_offset_trimmed_only_no_run.
    * - 26
      - While in_short was high the Rin ends were shorted but floating, so the trim never saw the common-mode current of Rin and Rf (17 uA a pair at 1.5 V), which the pairs' ratio mismatch turns into an offset: 0.91 to 2.19 mV at the preamplifier output over 3 samples at 4 corners, up to 7 mV at the load at ss_hot.
      - Serious

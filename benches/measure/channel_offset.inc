@@ -1,10 +1,12 @@
 * OFFSETS IN RUN AND CALIBRATION TIME
-* Set period, release_untrimmed and release_trimmed (the two reset releases)
-* before the include. Each offset is the mean differential load voltage over 20
+* Set period, release_trimmed (the trimmed pass's reset release) and
+* with_untrimmed (1 or 0) before the include, and release_untrimmed with
+* with_untrimmed = 1. Each offset is the mean differential load voltage over 20
 * PWM periods in Run, from 8 periods after that pass's input short opens, and
 * is printed as a magnitude. In the trimmed pass the mean over the 4 periods
 * before the short opens is printed beside it, signed, and the longest step
-* across a comparator edge is printed for every window.
+* across a comparator edge is printed for every window. The untrimmed pass,
+* when there is one, must end before the trimmed pass's reset.
 let vload_points = 0
 let vload = v(outp_load) - v(outn_load)
 let vload_points = length(vload)
@@ -31,22 +33,25 @@ let ro_a = v(xdut.pwm_a)
 let ro_b = v(xdut.pwm_b)
 
 * PASS 1, UNTRIMMED
-let bs_after = release_untrimmed
-.include $ROOT/benches/measure/bridge_start.inc
-let tri_mid_error_untrimmed_mv = 1e3 * bs_mid_error
-let ro_after = release_untrimmed
-let ro_with_before = 0
-.include $ROOT/benches/measure/run_offset.inc
-if ro_run_to > release_trimmed - 1u
-  echo "channel_offset: the untrimmed window runs into the second reset"
-  quit 1
+let step_untrimmed = 0
+if with_untrimmed > 0
+  let bs_after = release_untrimmed
+  .include $ROOT/benches/measure/bridge_start.inc
+  let tri_mid_error_untrimmed_mv = 1e3 * bs_mid_error
+  let ro_after = release_untrimmed
+  let ro_with_before = 0
+  .include $ROOT/benches/measure/run_offset.inc
+  if ro_run_to > release_trimmed - 1u
+    echo "channel_offset: the untrimmed window runs into the second reset"
+    quit 1
+  end
+  let offset_before = ro_run
+  let step_untrimmed = ro_step_run
+  let cr_from = ro_run_from
+  let cr_to = ro_run_to
+  .include $ROOT/benches/measure/cm_ring.inc
+  let cm_ring_untrimmed_ma = 1e3 * cr_amp
 end
-let offset_before = ro_run
-let step_untrimmed = ro_step_run
-let cr_from = ro_run_from
-let cr_to = ro_run_to
-.include $ROOT/benches/measure/cm_ring.inc
-let cm_ring_untrimmed_ma = 1e3 * cr_amp
 
 * PASS 2, TRIMMED
 let bs_after = release_trimmed
@@ -82,32 +87,34 @@ if fault_max > half_logic
   quit 1
 end
 
-let offset_untrimmed_mv = 1e3 * abs(offset_before)
 let offset_trimmed_mv = 1e3 * abs(offset_after)
-let offset_untrimmed_signed_mv = 1e3 * offset_before
 let offset_trimmed_signed_mv = 1e3 * offset_after
 let before_release_trimmed_mv = 1e3 * before_release_trimmed
-let edge_step_run_untrimmed_ns = 1e9 * step_untrimmed
 let edge_step_before_trimmed_ns = 1e9 * step_before_trimmed
 let edge_step_run_trimmed_ns = 1e9 * step_run_trimmed
-let edge_step_ns = 1e9 * step_untrimmed
-if step_trimmed > step_untrimmed
-  let edge_step_ns = 1e9 * step_trimmed
+let edge_step_ns = 1e9 * step_trimmed
+if step_untrimmed > step_trimmed
+  let edge_step_ns = 1e9 * step_untrimmed
 end
 let calibration_time_us = 1e6 * (done_at - release_trimmed)
-echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
+if with_untrimmed > 0
+  let offset_untrimmed_mv = 1e3 * abs(offset_before)
+  let offset_untrimmed_signed_mv = 1e3 * offset_before
+  let edge_step_run_untrimmed_ns = 1e9 * step_untrimmed
+  echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
+  echo "offset_untrimmed_signed_mv = $&offset_untrimmed_signed_mv"
+  echo "edge_step_run_untrimmed_ns = $&edge_step_run_untrimmed_ns"
+  echo "tri_mid_error_untrimmed_mv = $&tri_mid_error_untrimmed_mv"
+  echo "cm_ring_untrimmed_ma = $&cm_ring_untrimmed_ma"
+end
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
-echo "offset_untrimmed_signed_mv = $&offset_untrimmed_signed_mv"
 echo "offset_trimmed_signed_mv = $&offset_trimmed_signed_mv"
 echo "before_release_trimmed_mv = $&before_release_trimmed_mv"
-echo "edge_step_run_untrimmed_ns = $&edge_step_run_untrimmed_ns"
 echo "edge_step_before_trimmed_ns = $&edge_step_before_trimmed_ns"
 echo "edge_step_run_trimmed_ns = $&edge_step_run_trimmed_ns"
 echo "edge_step_ns = $&edge_step_ns"
 echo "calibration_time_us = $&calibration_time_us"
-echo "tri_mid_error_untrimmed_mv = $&tri_mid_error_untrimmed_mv"
 echo "tri_mid_error_trimmed_mv = $&tri_mid_error_trimmed_mv"
-echo "cm_ring_untrimmed_ma = $&cm_ring_untrimmed_ma"
 echo "cm_ring_trimmed_ma = $&cm_ring_trimmed_ma"
 
 * TRIM CODES REACHED

@@ -39,6 +39,7 @@ lcoil_n nn 0 22u
 .control
 tran 1n 392u 0 1n
 let period = 2.857143u
+let with_untrimmed = 1
 let release_untrimmed = 2u
 let release_trimmed = 199.143u
 .include $ROOT/benches/measure/channel_offset.inc

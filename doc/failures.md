@@ -276,3 +276,11 @@ The first planted fault meant to move a figure of the model lengthened the latch
 
 - Slips in the gate drivers move the dead time too little. A second stage 10 times weaker in either driver added 0.8 to 1.0 ns at tt.
 - Fix: the planted fault halves the triangle's integrating capacitor. The triangle run reads 3.92 Vpp at tt, and the gain at typical falls out of its 4.0 to 5.0 V/V.
+
+## Channel bench past its time-out on a slower machine
+
+CI at commit b5a8119, whose change was to documents only, failed on a machine about twice as slow per thread as before. The channel bench at tt sample 1 passed its 20-minute time-out with eight runs on eight cores, and CI took 4169 s and 468 CPU minutes (4006 s in the CI run of the same commit on another machine).
+
+- Where the time went: the two-pass channel bench at tt sample 1, alone on the machine, stopped and resumed at each stage (ngspice `stop when` and `resume`; its trimmed offset read 1.92 mV against 2.04 mV unstopped): 1025 CPU s for 392 us, 551 s in the untrimmed pass and 474 s in the trimmed one. The untrimmed window with the edge grid ran at 5.2 CPU s per simulated us (225 points a us, 4.9 Newton iterations a point), the trimmed window at 3.9, Soft start at 2.6 (8.2 iterations a point) and calibration at 0.95. An iteration took 3.6 to 5.4 ms, 72% of it in device loading (4,315 equations, about 760 kit MOSFETs).
+- Tried: device bypass (`.options bypass=1`, off by default in ngspice). The power bench at tt took 528 CPU s against 700 s in the same conditions, but read 4.503 V/V against 4.628 V/V, 88.11% against 87.56% and 4.609 mA against 4.686 mA. A solver option that moves the gain by 2.7% is not taken, so bypass stays off.
+- Fix: the channel bench in CI runs the trimmed pass alone, with reset released at 2 us and cal_en high, over 194.86 us. The printed row offset_untrimmed, which gates nothing, comes from `make offset-untrimmed`, which runs the same deck with untrimmed_pass = 1 (the untrimmed pass first and the trimmed pass 69 periods later, as before) at every corner and sample, and stands in signoff/pending. `make offset-cm-low` and the channel of `make crossings` keep both passes. A trim from the cold start finds the same codes as the second calibration of the two-pass bench: 97/63, 81/94 and 60/57 for samples 1 to 3 at tt. In a `signoff sim` of the channel at tt, with four other channel runs on the machine, each run took 552 to 620 CPU s, against 1158 s for sample 1 in a `signoff sim` of the two-pass bench at commit b5a8119 (three runs), and the rows read 1.82 mV, 55.14 us and 0.43 ns.
