@@ -123,7 +123,7 @@ proc plot_offset {} {
     gnuplot "$style
 set output '[file join $doc offset.png]'
 set logscale y
-set yrange \[0.1:1000\]
+set yrange \[0.01:1000\]
 set xtics rotate by 45 right
 set ylabel 'Output offset magnitude (mV)'
 set xrange \[0:[expr {$index + 1}]\]

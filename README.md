@@ -39,7 +39,7 @@ Only `signoff run` ending in SIGNOFF PASS is signed off. The figures below come 
 | Longest step across a comparator edge, offset windows | at most 1 ns | 0.67 ns | ff_cold sample 1 | extracted | channel |
 | Late-crossing trip | at most 950 ns | 82.9 ns | ss_hot | schematic | ocp_block |
 | Efficiency at 500 mW (stretch) | at least 85 % | 87.6 % | tt | extracted | power |
-| Offset before trim (printed) | none | 4.4 to 99.2 mV | 12 runs | extracted | channel |
+| Offset before trim (printed), outside CI | none | 4.45 to 99.17 mV | 12 runs | extracted | channel, `make offset-untrimmed` at d3d737f |
 
 The drawn blocks have configurations of their own, which CI runs as well. Both end in SIGNOFF PASS. `.ci/run` on a clean clone at commit 0758a23 gave the same figures and three SIGNOFF PASS verdicts in 1628 s of wall time and 181 CPU minutes on 8 cores (1450 s and 160 CPU minutes at commit 7684984).
 
@@ -50,7 +50,7 @@ The drawn blocks have configurations of their own, which CI runs as well. Both e
 
 The rows hold with inp and inn driven through equal source impedances, a clock of 50% duty, and the offset read at the temperature where the trim ran. In Run each input pin carries the preamplifier's common-mode current, so any difference between the two source impedances adds an offset that the trim does not remove. The triangle's mid level follows the clock's duty. A reset (rst_n) runs the trim again.
 
-The untrimmed offset is printed beside the trimmed one and gates nothing. signoff/pending lists what is still open: the known answer (below), one crossing and the plan's run-time rate.
+The untrimmed offset gates nothing. CI runs the channel bench's trimmed pass alone, and `make offset-untrimmed` runs it with the untrimmed pass first (doc/recorded_runs.md). signoff/pending lists what is still open: the untrimmed offset outside CI, the known answer (below), one crossing and the plan's run-time rate.
 
 ## Offset measurement
 

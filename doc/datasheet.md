@@ -126,7 +126,7 @@ Every row below is from one `signoff run signoff/denbtl.toml` at commit 871f4a7,
 | False trip with HS off 400 ns early | none | none | every corner | schematic | ocp_block |
 | Efficiency at 500 mW (stretch) | at least 85 % | 87.6 % | tt | extracted | power |
 | Preamplifier step when the input short opens (stretch) | within 0.2 mV | −0.050 to +0.048 mV | 12 runs | extracted | preamp |
-| Offset before trim (printed) | none | 4.4 to 99.2 mV | 12 runs | extracted | channel |
+| Offset before trim (printed), outside CI | none | 4.45 to 99.17 mV | 12 runs | extracted | channel, `make offset-untrimmed` at d3d737f |
 
 The drawn blocks are signed off on their own as well, in signoff/pwm_comparator.toml (trim step 0.815 to 1.164 mV against 0.75 to 1.25 mV, DRC clean, LVS match) and signoff/deadtime_gen.toml (dead time of the extracted cell alone, 11.05 to 22.12 ns). Both end in SIGNOFF PASS in CI.
 
@@ -144,7 +144,7 @@ THD+N against output power at 1 kHz and tt, from the model with the parameters o
 
 ![Offset before and after trim](offset.png)
 
-Output offset magnitude before and after trim, four corners with three mismatch samples each, from the channel bench of the signoff run above (extracted).
+Output offset magnitude before and after trim, four corners with three mismatch samples each, from the channel bench with its untrimmed pass (`make offset-untrimmed` at commit d3d737f, drawn by `make offset-plot`, extracted).
 
 ![Dead time over corners](dead_time.png)
 

@@ -110,6 +110,29 @@ The figures below come from the run at commit 5ddad8f (12 runs, four at a time, 
 
 Every run meets the 10 mV limit, at 1.91 mV at worst (ss_hot sample 1), and calibration ends 55.1 µs after reset release. Both codes of a sample sit up to 3 codes away from the same sample trimmed at 1.5 V (tt sample 1: 97 and 63 at 1.5 V), because the trim now follows the common-mode current.
 
+## Untrimmed offset
+
+The channel bench in CI runs the trimmed pass alone. `make offset-untrimmed` runs the same deck with untrimmed_pass = 1: reset released at 2 µs with cal_en low, so both trims stay at code 64, then the trimmed pass 69 periods later, with reset low from 196.3 µs and cal_en high, over 392 µs. It covers the four CI corners with the offset row's three mismatch samples, through runs/recorded.toml, whose channel bench may run for 60 minutes. pwm_comparator and deadtime_gen are simulated from their extracted layouts, every other block from its schematic, and all three offset windows carry the edge grid.
+
+The figures below come from the run at commit d3d737f (12 runs, eight at a time, 44 minutes of wall time, 1052 to 1694 s of transient analysis a run, 275 CPU minutes in all). Offsets are in mV at the load, over 20 periods from 8 periods after the input short opens, the untrimmed one as a magnitude and the trimmed ones signed. The value before the release is the trimmed pass's mean over the 4 periods before it. The edge steps are those of the untrimmed window, the trimmed pass's window before the release and its window in Run.
+
+| Corner | Sample | Untrimmed | Trimmed | Before the release | Codes A, B | Longest edge steps (ns) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 77.76 | -2.09 | -3.81 | 97, 63 | 0.42, 0.29, 0.43 |
+| tt | 2 | 29.10 | 0.05 | 0.09 | 81, 94 | 0.39, 0.33, 0.42 |
+| tt | 3 | 6.00 | -0.45 | -0.79 | 60, 57 | 0.36, 0.37, 0.25 |
+| ss_hot | 1 | 99.17 | -1.44 | -1.85 | 90, 61 | 0.43, 0.31, 0.43 |
+| ss_hot | 2 | 36.29 | -1.33 | -1.04 | 77, 88 | 0.47, 0.29, 0.35 |
+| ss_hot | 3 | 10.14 | -0.03 | 0.35 | 60, 57 | 0.36, 0.34, 0.23 |
+| ss_cold | 1 | 92.02 | -2.10 | -2.40 | 104, 63 | 0.45, 0.41, 0.34 |
+| ss_cold | 2 | 35.24 | -2.10 | -1.49 | 84, 101 | 0.53, 0.19, 0.28 |
+| ss_cold | 3 | 6.93 | -1.66 | -1.48 | 58, 55 | 0.45, 0.23, 0.29 |
+| ff_cold | 1 | 59.97 | 1.01 | 0.97 | 104, 64 | 0.67, 0.20, 0.29 |
+| ff_cold | 2 | 23.04 | -0.82 | -0.31 | 85, 101 | 0.50, 0.26, 0.44 |
+| ff_cold | 3 | 4.45 | -0.38 | -0.79 | 60, 57 | 0.36, 0.33, 0.37 |
+
+Every run calibrated in 55.13 to 55.14 µs and started the bridge in both passes, and no fault was latched. The row offset_untrimmed printed 4.45 to 99.17 mV and offset_trimmed 2.10 mV at worst (ss_cold samples 1 and 2), within its 10 mV. At tt the trimmed pass finds the same codes as the one-pass bench, whose trim runs from the cold start (doc/failures.md, Channel bench past its time-out on a slower machine). `make offset-plot` draws doc/offset.png from these runs.
+
 ## Known answer
 
 The signal bench can run on in Run after its offset window, with 2 mV at the pins from 257.5 µs and 20 mV from 340.5 µs, each reached over 2 µs. Each window lasts 20 periods and starts at least 8 periods after its step. The gain from the 0 and 20 mV windows predicts the load voltage in the 2 mV window, and the row known_answer of runs/recorded.toml holds the difference to 1 mV. `make known-answer` runs it at tt with the two mismatch samples of the signal case. CI runs the signal case alone, because the two windows more than double the bench's run time.
