@@ -157,6 +157,11 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Serious
      - Stated as operating conditions in the datasheet and README.
      - None, documents only.
+   * - 30
+     - On a machine twice as slow per thread, the two-pass channel bench passed its 20-minute time-out and CI failed.
+     - Serious
+     - CI runs the trimmed pass alone; ``make offset-untrimmed`` runs both passes for the printed untrimmed row.
+     - CI at commit 8fe4e8a: 3354 s, three SIGNOFF PASS; recorded run at d3d737f.
    * - S1
      - A signal present at power-up is trimmed in as offset, because the short cannot remove it through the source resistance.
      - Serious

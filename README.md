@@ -16,14 +16,14 @@ A fully differential preamplifier (gain 2) feeds two PWM comparators, one for ea
 
 ## Results
 
-Only `signoff run` ending in SIGNOFF PASS is signed off. The figures below come from one `signoff run signoff/denbtl.toml` at commit 871f4a7, which ended in SIGNOFF PASS with its three planted faults caught, and doc/datasheet.md gives the same table with every row, the curves and the model. In the From column, "extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic, and "schematic" means that the bench holds no drawn block. signoff prints "met on the schematic" for these rows, because the other blocks are not drawn.
+Only `signoff run` ending in SIGNOFF PASS is signed off. The figures below come from one `signoff run signoff/denbtl.toml` at commit 871f4a7, which ended in SIGNOFF PASS with its three planted faults caught, except the channel bench's rows, which come from CI at commit 8fe4e8a, where that bench runs its trimmed pass alone. doc/datasheet.md gives the same table with every row, the curves and the model. In the From column, "extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic, and "schematic" means that the bench holds no drawn block. signoff prints "met on the schematic" for these rows, because the other blocks are not drawn.
 
 | Row | Limit | Value | Worst at | From | Bench |
 |---|---|---|---|---|---|
 | Efficiency at 2 V across 8 ohm | at least 75 % | 86.9 % | ss_hot | extracted | power |
 | Dead time, every edge | 8 to 25 ns | 11.05 to 22.12 ns | ff_cold, ss_cold | extracted | deadtime |
-| Offset after trim in Run, 3 mismatch samples | at most 10 mV | 2.04 mV | tt sample 1 | extracted | channel |
-| Calibration time | at most 100 us | 55.14 us | every corner | extracted | channel |
+| Offset after trim in Run, 3 mismatch samples | at most 10 mV | 3.50 mV | ss_hot sample 3 | extracted | channel |
+| Calibration time | at most 100 us | 55.145 us | every corner | extracted | channel |
 | Overcurrent trip level | 1.0 to 1.6 A | 1.313 to 1.326 A | ss_cold | extracted | ocp |
 | Overcurrent response | at most 1000 ns | 91.5 ns | ss_hot | extracted | ocp |
 | THD+N at 250 mW, 1 kHz | at most 3 % | 1.19 % | tt | model | model |
@@ -36,12 +36,12 @@ Only `signoff run` ending in SIGNOFF PASS is signed off. The figures below come 
 | Unknown outputs after reset | none | 0 | | RTL | logic |
 | Flow violations, setup and hold slack (5% derate) | none, at least 0 ns | 0, 6.78 ns, 0.142 ns | ss, ff | routed layout | flow |
 | Offset after trim with 0.3 V at the pins through calibration | at most 10 mV | 2.19 mV | tt sample 1 | extracted | channel_signal |
-| Longest step across a comparator edge, offset windows | at most 1 ns | 0.67 ns | ff_cold sample 1 | extracted | channel |
+| Longest step across a comparator edge, offset windows | at most 1 ns | 0.45 ns | ss_hot sample 1 | extracted | channel |
 | Late-crossing trip | at most 950 ns | 82.9 ns | ss_hot | schematic | ocp_block |
 | Efficiency at 500 mW (stretch) | at least 85 % | 87.6 % | tt | extracted | power |
 | Offset before trim (printed), outside CI | none | 4.45 to 99.17 mV | 12 runs | extracted | channel, `make offset-untrimmed` at d3d737f |
 
-The drawn blocks have configurations of their own, which CI runs as well. Both end in SIGNOFF PASS. `.ci/run` on a clean clone at commit 0758a23 gave the same figures and three SIGNOFF PASS verdicts in 1628 s of wall time and 181 CPU minutes on 8 cores (1450 s and 160 CPU minutes at commit 7684984).
+The drawn blocks have configurations of their own, which CI runs as well. Both end in SIGNOFF PASS. `.ci/run` on a clean clone at commit 8fe4e8a gave the same figures for every other row and three SIGNOFF PASS verdicts in 3354 s of wall time and 352 CPU minutes on 8 cores, on a machine about twice as slow per thread as the one where CI at commit 0758a23 took 1628 s and 181 CPU minutes. That is over CI's aim of 30 minutes and 200 CPU minutes, and stands in signoff/pending.
 
 | Configuration | Row | Limit | Value | Layout checks |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ The drawn blocks have configurations of their own, which CI runs as well. Both e
 
 The rows hold with inp and inn driven through equal source impedances, a clock of 50% duty, and the offset read at the temperature where the trim ran. In Run each input pin carries the preamplifier's common-mode current, so any difference between the two source impedances adds an offset that the trim does not remove. The triangle's mid level follows the clock's duty. A reset (rst_n) runs the trim again.
 
-The untrimmed offset gates nothing. CI runs the channel bench's trimmed pass alone, and `make offset-untrimmed` runs it with the untrimmed pass first (doc/recorded_runs.md). signoff/pending lists what is still open: the untrimmed offset outside CI, the known answer (below), one crossing and the plan's run-time rate.
+The untrimmed offset gates nothing. CI runs the channel bench's trimmed pass alone, and `make offset-untrimmed` runs it with the untrimmed pass first (doc/recorded_runs.md). signoff/pending lists what is still open: the untrimmed offset outside CI, the known answer (below), one crossing, and the plan's run-time rate and CI's CPU budget, both missed on a slower machine.
 
 ## Offset measurement
 

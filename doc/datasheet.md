@@ -75,7 +75,7 @@ The trimmed offset holds at the temperature where the trim ran. The trim step fo
 A sense FET beside each high-side switch carries a fixed fraction of its current, with its drain held to the switch's drain by an amplifier. A current comparator sets the fault latch when the switch current passes the trip level (1.3 A nominal). The latch clears bridge_en through gates with no clock in the path, and turns all four switches off. The comparator ignores the first 200 ns after each turn-on, and it holds a decision made late in an on-time across the turn-off. A trip that is already present when reset is released sets the latch at the first clock.
 
 ## Figures
-Every row below is from one `signoff run signoff/denbtl.toml` at commit 871f4a7, which ended in SIGNOFF PASS with its three planted faults caught. CI on a clean clone at commit 0758a23 gave the same figures in 1628 s and 181 CPU minutes on 8 cores. "Extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic. "Schematic" means that the bench holds no drawn block. The model rows come from the model with its parameters taken from extracted and schematic block runs at the same corner. Value gives the worst case over the four corners, and the mismatch samples where the row has them.
+Every row below is from one `signoff run signoff/denbtl.toml` at commit 871f4a7, which ended in SIGNOFF PASS with its three planted faults caught, except the channel bench's rows, which come from CI on a clean clone at commit 8fe4e8a, where that bench runs its trimmed pass alone. That CI gave the same figures for every other row, in 3354 s and 352 CPU minutes on 8 cores. "Extracted" means that pwm_comparator and deadtime_gen were simulated from their extracted layouts and every other block from its schematic. "Schematic" means that the bench holds no drawn block. The model rows come from the model with its parameters taken from extracted and schematic block runs at the same corner. Value gives the worst case over the four corners, and the mismatch samples where the row has them.
 
 ### Binding rows (specification)
 
@@ -83,8 +83,8 @@ Every row below is from one `signoff run signoff/denbtl.toml` at commit 871f4a7,
 |---|---|---|---|---|---|
 | Efficiency, DC input giving 2 V across 8 ohm | at least 75 % | 86.9 % | ss_hot | extracted | power |
 | Dead time, every edge | 8 to 25 ns | 11.05 to 22.12 ns | ff_cold, ss_cold | extracted | deadtime |
-| Output offset after trim, 20 periods, 3 mismatch samples | at most 10 mV | 2.04 mV | tt sample 1 | extracted | channel |
-| Calibration time after reset release | at most 100 us | 55.14 us | every corner | extracted | channel |
+| Output offset after trim, 20 periods, 3 mismatch samples | at most 10 mV | 3.50 mV | ss_hot sample 3 | extracted | channel |
+| Calibration time after reset release | at most 100 us | 55.145 us | every corner | extracted | channel |
 | Overcurrent trip level | 1.0 to 1.6 A | 1.313 to 1.326 A | ss_cold | extracted | ocp |
 | Overcurrent response, load terminal shorted through 50 mohm | at most 1000 ns | 91.5 ns | ss_hot | extracted | ocp |
 | THD+N at 250 mW, 1 kHz | at most 3 % | 1.19 % | tt | model | model |
@@ -120,7 +120,7 @@ Every row below is from one `signoff run signoff/denbtl.toml` at commit 871f4a7,
 |---|---|---|---|---|---|
 | Offset after trim with 0.3 V at the pins through calibration | at most 10 mV | 2.19 mV | tt sample 1 | extracted | channel_signal |
 | Trim code change from that signal | none | none | tt, 2 samples | extracted | channel_signal |
-| Longest step across a comparator edge, offset windows | at most 1 ns | 0.67 ns | ff_cold sample 1 | extracted | channel |
+| Longest step across a comparator edge, offset windows | at most 1 ns | 0.45 ns | ss_hot sample 1 | extracted | channel |
 | Longest step across a comparator edge, signal windows | at most 1 ns | 0.35 ns | tt sample 1 | extracted | channel_signal |
 | Late-crossing trip, 5 to 200 ns before HS turn-off | at most 950 ns | 82.9 ns | ss_hot | schematic | ocp_block |
 | False trip with HS off 400 ns early | none | none | every corner | schematic | ocp_block |
@@ -192,8 +192,10 @@ The dead time sets most of the distortion. At 250 mW the load current does not r
 
 ## Open items
 
-These stand in signoff/pending, which CI prints. None of them is a row of this configuration, so signoff ends in SIGNOFF PASS with them open.
+These stand in signoff/pending, which CI prints. The untrimmed offset is a stretch row, which gates nothing, and none of the others is a row of this configuration, so signoff ends in SIGNOFF PASS with them open.
+
+- **Untrimmed offset.** CI runs the channel bench's trimmed pass alone, so the printed row offset_untrimmed is not measured there. `make offset-untrimmed` runs both passes at every corner and sample: 4.45 to 99.17 mV at commit d3d737f (doc/recorded_runs.md).
 
 - **Known answer.** Outside CI (`make known-answer`), 2 mV at the pins must give the load voltage that the gain from 0 and 20 mV predicts, within 1 mV. One of two mismatch samples misses by 1.02 to 1.25 mV in two of three recorded runs. Its gain within a few mV of zero output is 4.12 to 4.23 V/V against 4.63 V/V, and the check cannot yet tell the simulator's error from the channel's own small-signal behaviour near zero, where the coil current reverses in every period and the dead time acts like a resistance.
 - **Crossings.** `make crossings` met every row but the trim step of pwm_comparator at ff with 125 °C and 3.0 V: 1.327 mV against 0.75 to 1.25 mV, first attempt. The DAC's unit current follows a fixed bias while the input pair's transconductance falls when hot.
-- **Run time.** The budget of 1.5 CPU s per simulated us for the whole channel is not reliably met. The channel bench ran at 1.11 to 1.21 at tt in CI at commit 7684984 and at 1.30 to 1.52 in CI at commit 0758a23. CI itself fits its 30 minutes and 200 CPU minutes in both.
+- **Run time.** The budget of 1.5 CPU s per simulated us for the whole channel is not reliably met. The channel bench ran at 1.11 to 1.21 at tt in CI at commit 7684984 and at 1.30 to 1.52 in CI at commit 0758a23, and CI fitted its 30 minutes and 200 CPU minutes in both. On a machine about twice as slow per thread, CI at commit 8fe4e8a, with the channel bench's trimmed pass alone, passed in 3354 s and 352 CPU minutes, and the channel bench ran at 3.3 to 3.7 at tt.

@@ -284,3 +284,4 @@ CI at commit b5a8119, whose change was to documents only, failed on a machine ab
 - Where the time went: the two-pass channel bench at tt sample 1, alone on the machine, stopped and resumed at each stage (ngspice `stop when` and `resume`; its trimmed offset read 1.92 mV against 2.04 mV unstopped): 1025 CPU s for 392 us, 551 s in the untrimmed pass and 474 s in the trimmed one. The untrimmed window with the edge grid ran at 5.2 CPU s per simulated us (225 points a us, 4.9 Newton iterations a point), the trimmed window at 3.9, Soft start at 2.6 (8.2 iterations a point) and calibration at 0.95. An iteration took 3.6 to 5.4 ms, 72% of it in device loading (4,315 equations, about 760 kit MOSFETs).
 - Tried: device bypass (`.options bypass=1`, off by default in ngspice). The power bench at tt took 528 CPU s against 700 s in the same conditions, but read 4.503 V/V against 4.628 V/V, 88.11% against 87.56% and 4.609 mA against 4.686 mA. A solver option that moves the gain by 2.7% is not taken, so bypass stays off.
 - Fix: the channel bench in CI runs the trimmed pass alone, with reset released at 2 us and cal_en high, over 194.86 us. The printed row offset_untrimmed, which gates nothing, comes from `make offset-untrimmed`, which runs the same deck with untrimmed_pass = 1 (the untrimmed pass first and the trimmed pass 69 periods later, as before) at every corner and sample, and stands in signoff/pending. `make offset-cm-low` and the channel of `make crossings` keep both passes. A trim from the cold start finds the same codes as the second calibration of the two-pass bench: 97/63, 81/94 and 60/57 for samples 1 to 3 at tt. In a `signoff sim` of the channel at tt, with four other channel runs on the machine, each run took 552 to 620 CPU s, against 1158 s for sample 1 in a `signoff sim` of the two-pass bench at commit b5a8119 (three runs), and the rows read 1.82 mV, 55.14 us and 0.43 ns.
+- Result: CI at commit 8fe4e8a on the slower machine passed with three SIGNOFF PASS verdicts in 3354 s and 352 CPU minutes. A channel run took 570 to 713 CPU s, a power run 805 to 882 s. Every trim code was that of the two-pass bench but one: ss_hot sample 3 trims comparator A to 59 from the cold start against 60 in the second calibration, one step, which moves its trimmed offset from -0.03 to -3.50 mV, the worst of the 12 runs and within 10 mV. CI's 200 CPU minutes and 30-minute aim are not met on this machine, and the run_time item in signoff/pending holds the figures.
