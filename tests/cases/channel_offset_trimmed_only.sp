@@ -2,8 +2,9 @@ channel offsets, calibration time and codes from known waveforms, trimmed pass o
 * expect: offset_trimmed_mv 3 +-0.05
 * expect: offset_trimmed_signed_mv -3 +-0.05
 * expect: before_release_trimmed_mv -1 +-0.05
-* expect: edge_step_ns 0.5 +-0.5
-* expect: edge_step_run_trimmed_ns 0.5 +-0.5
+* expect: edge_step_ns 0.4 +-0.1
+* expect: edge_step_run_trimmed_ns 0.4 +-0.1
+* expect: edge_step_before_trimmed_ns 0.4 +-0.1
 * expect: calibration_time_us 57 +-0.05
 * expect: tri_mid_error_trimmed_mv -4 +-0.1
 * expect: cm_ring_trimmed_ma 0 +-0.01
